@@ -4,13 +4,22 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all test clean
+.PHONY: all setup test regulate clean
 all: ctrl
 
 include rtl/rtl.mk
+include flow/flow.mk
 
-test:
+# Python packages the measurements and tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
+
+# main job: the converter at 1 mA at the typical corner
+regulate: setup all
+	signoff sim signoff/whetcap.toml regulate --corner tt
 
 clean:
 	rm -rf build

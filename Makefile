@@ -30,3 +30,10 @@ build/whetcap_save.spice: spice/*.spice build/ctrl.spice meas/*.py
 	$(PYTHON) -m meas.savelist spice/*.spice build/ctrl.spice > $@.tmp && mv $@.tmp $@
 
 all: build/whetcap_save.spice
+
+# zero-load current of the short decomposition checked against a 40 us run (about
+# 200 CPU-minutes); the result is recorded in doc/records/idle_check.md
+idle-check: setup all
+	signoff sim long/whetcap_long.toml idle_long --corner tt | tee build/idle_long.txt
+	signoff sim signoff/whetcap.toml idle --corner tt | tee build/idle_short.txt
+	$(PYTHON) scripts/idle_check.py build/idle_short.txt build/idle_long.txt > doc/records/idle_check.md

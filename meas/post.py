@@ -48,8 +48,8 @@ def _stress(folder, plot):
     return value
 
 
-def regulate(folder, settle=300e-9, window=2e-6):
-    plot = _load(folder, "regulate.raw")
+def regulate(folder, raw_name, settle=500e-9, window=2e-6):
+    plot = _load(folder, raw_name)
     t = plot.time
     start = _first_edge(plot, "v(ready)") + settle
     stop = start + window
@@ -67,8 +67,8 @@ def regulate(folder, settle=300e-9, window=2e-6):
     }
 
 
-def loadstep(folder, t_step):
-    plot = _load(folder, "loadstep.raw")
+def loadstep(folder, raw_name, t_step):
+    plot = _load(folder, raw_name)
     ready = _first_edge(plot, "v(ready)")
     if t_step - 1e-6 < ready:
         raise wave.MeasureError("the step comes less than 1 us after READY")
@@ -78,8 +78,8 @@ def loadstep(folder, t_step):
     }
 
 
-def startup(folder):
-    plot = _load(folder, "startup.raw")
+def startup(folder, raw_name):
+    plot = _load(folder, raw_name)
     t = plot.time
     enable = _first_edge(plot, "v(en_src)")
     disable = _first_edge(plot, "v(en_src)", rising=False, after=enable)
@@ -90,8 +90,8 @@ def startup(folder):
     return {"t_ready_us": 1e6 * settled, "vstress_max_v": _stress(folder, plot)}
 
 
-def idle(folder, settle=200e-9, guard=60e-9):
-    plot = _load(folder, "idle.raw")
+def idle(folder, raw_name, settle=200e-9, guard=60e-9):
+    plot = _load(folder, raw_name)
     t = plot.time
     start = _first_edge(plot, "v(ready)") + settle
     bits = [plot[f"v(xdut.s{k})"] for k in range(4)]
@@ -110,11 +110,13 @@ def main(argv=None):
     parser.add_argument("bench", choices=["regulate", "loadstep", "startup", "idle"])
     parser.add_argument("--step", type=float, default=1.8e-6, help="load step time, s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--raw", help="raw file name in the folder, if not BENCH.raw")
     args = parser.parse_args(argv)
+    raw_name = args.raw or f"{args.bench}.raw"
     if args.bench == "loadstep":
-        figures = loadstep(args.folder, args.step)
+        figures = loadstep(args.folder, raw_name, args.step)
     else:
-        figures = globals()[args.bench](args.folder)
+        figures = globals()[args.bench](args.folder, raw_name)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise wave.MeasureError(f"{name} is not finite")

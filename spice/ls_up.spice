@@ -8,25 +8,28 @@
 * across the domains would see up to VTOP; top plate on the latch side, where
 * parasitics cost coupling
 XCCA LA IN cap_cmim w=4u l=4u
-XCCB OUTB INB cap_cmim w=4u l=4u
+XCCB LB INB cap_cmim w=4u l=4u
 
 * latch in H, cross-coupled
-* minimum devices, so each latch node carries only about 3 fF and a coupled
-* edge moves it well past the trip point at the slow corner; mildly skewed
-* (and biased by the caps below) so that it powers up with LA low and OUT low,
-* switch off; OUTB is the latch node itself, unbuffered
-XMLAP LA OUTB VTOP VTOP sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMLAN LA OUTB VOUT VOUT sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMOUTBP OUTB LA VTOP VTOP sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMOUTBN OUTB LA VOUT VOUT sg13_lv_nmos w=0.15u l=0.13u ng=1
+* minimum devices, so each latch node carries only about 4 fF and a coupled
+* edge moves it well past the trip point at the slow corner; symmetric, so
+* that both directions flip equally fast, and biased by the caps below so
+* that it powers up with LA low, OUT low and OUTB high
+XMLAP LA LB VTOP VTOP sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMLAN LA LB VOUT VOUT sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMLBP LB LA VTOP VTOP sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMLBN LB LA VOUT VOUT sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * power-up bias caps, 1.5 fF each
-* LA follows VOUT and OUTB follows VTOP while the H rail comes up
+* LA follows VOUT and LB follows VTOP while the H rail comes up
 XCUA LA VOUT cparasitic c=1.5f
-XCUB OUTB VTOP cparasitic c=1.5f
+XCUB LB VTOP cparasitic c=1.5f
 
-* output inverter, drives the gate drivers of two sc_cells and their wiring
-XMOP OUT OUTB VTOP VTOP sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMON OUT OUTB VOUT VOUT sg13_lv_nmos w=0.3u l=0.13u ng=1
+* output inverters, each drives the gate drivers of two sc_cells and their wiring
+XMOP OUT LB VTOP VTOP sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMON OUT LB VOUT VOUT sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOBP OUTB LA VTOP VTOP sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMOBN OUTB LA VOUT VOUT sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCWO OUT VSS cparasitic c=15f
+XCWOB OUTB VSS cparasitic c=15f
 .ends ls_up

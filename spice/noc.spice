@@ -1,17 +1,14 @@
 * non-overlapping clock generator
 .subckt noc S ON VCTL VSS P1 P1B P2 P2B
 
-* input gating, S = 1 asks for phase 1, ON = 0 turns both phases off
-XMSBP SB S VCTL VCTL sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMSBN SB S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* input gating, S = 1 asks for phase 1; ON = 0 holds phase 2, the state in
+* which both plates of every capacitor are held (start-up and disable)
 XMAP1 NA S VCTL VCTL sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMAP2 NA ON VCTL VCTL sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMAN1 NA S NAS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMAN2 NAS ON VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMBP1 NB SB VCTL VCTL sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMBP2 NB ON VCTL VCTL sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMBN1 NB SB NBS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMBN2 NBS ON VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMBP NB NA VCTL VCTL sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMBN NB NA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * break-before-make NORs, each held off by the other phase's delayed output
 XMC1P1 P1X NA C1M VCTL sg13_lv_pmos w=1.2u l=0.13u ng=1

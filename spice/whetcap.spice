@@ -14,28 +14,32 @@ XCTRL CLK EN PG DEC MODE13 CAL T0 T1 T2 T3 T4 T5 S0 S1 S2 S3 PRE READY VCTL VSS 
 * reference decoupling, 1 pF
 XCREF VREF VSS cap_cmim w=25.8u l=25.8u
 
+* units
+* The phase-2 shifter takes its inputs and outputs swapped, so that it wakes
+* with its switch on, matching the noc's phase 2 in reset.
+
 * unit 0
 XNOC0 S0 PRE VCTL VSS P1_0 P1B_0 P2_0 P2B_0 noc
 XLS1_0 P1_0 P1B_0 VCTL VSS VTOP VOUT P1H_0 P1HB_0 ls_up
-XLS2_0 P2_0 P2B_0 VCTL VSS VTOP VOUT P2H_0 P2HB_0 ls_up
+XLS2_0 P2B_0 P2_0 VCTL VSS VTOP VOUT P2HB_0 P2H_0 ls_up
 XU0 VTOP VOUT VCTL VSS P1H_0 P2H_0 P1_0 P2_0 MODE13 sc_unit
 
 * unit 1
 XNOC1 S1 PRE VCTL VSS P1_1 P1B_1 P2_1 P2B_1 noc
 XLS1_1 P1_1 P1B_1 VCTL VSS VTOP VOUT P1H_1 P1HB_1 ls_up
-XLS2_1 P2_1 P2B_1 VCTL VSS VTOP VOUT P2H_1 P2HB_1 ls_up
+XLS2_1 P2B_1 P2_1 VCTL VSS VTOP VOUT P2HB_1 P2H_1 ls_up
 XU1 VTOP VOUT VCTL VSS P1H_1 P2H_1 P1_1 P2_1 MODE13 sc_unit
 
 * unit 2
 XNOC2 S2 PRE VCTL VSS P1_2 P1B_2 P2_2 P2B_2 noc
 XLS1_2 P1_2 P1B_2 VCTL VSS VTOP VOUT P1H_2 P1HB_2 ls_up
-XLS2_2 P2_2 P2B_2 VCTL VSS VTOP VOUT P2H_2 P2HB_2 ls_up
+XLS2_2 P2B_2 P2_2 VCTL VSS VTOP VOUT P2HB_2 P2H_2 ls_up
 XU2 VTOP VOUT VCTL VSS P1H_2 P2H_2 P1_2 P2_2 MODE13 sc_unit
 
 * unit 3
 XNOC3 S3 PRE VCTL VSS P1_3 P1B_3 P2_3 P2B_3 noc
 XLS1_3 P1_3 P1B_3 VCTL VSS VTOP VOUT P1H_3 P1HB_3 ls_up
-XLS2_3 P2_3 P2B_3 VCTL VSS VTOP VOUT P2H_3 P2HB_3 ls_up
+XLS2_3 P2B_3 P2_3 VCTL VSS VTOP VOUT P2HB_3 P2H_3 ls_up
 XU3 VTOP VOUT VCTL VSS P1H_3 P2H_3 P1_3 P2_3 MODE13 sc_unit
 
 * output capacitor, 64 x 7.8 pF = 500 pF

@@ -1,0 +1,14 @@
+* idle: zero load, holding one fire
+.include $ROOT/benches/drive.spice
+Ven en_src 0 {vclk}
+
+* preset so that after the two release toggles the output sits just above its set point
+.param vpre=0.83
+.include $ROOT/benches/preset.spice
+
+.control
+set num_threads=1
+tran 1n 2.6u 0 0.2n
+write idle.raw
+.endc
+.end

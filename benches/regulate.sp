@@ -1,0 +1,22 @@
+* regulate: whetcap at 1 mA
+.include $ROOT/benches/drive.spice
+Ven en_src 0 {vclk}
+
+* 900 ohm load, faded in over about 1 ns when READY rises, so that calibration
+* starts from the preset; a smooth control, since an ideal switch stalls the
+* time step when the comparator resolves slowly
+Vsense vout ld 0
+Bload ld 0 I = v(ld) / 900 * min(1, max(0, (v(ready) - 0.3) / 0.6))
+.save i(vsense)
+
+* converter's own steady state, units precharged in phase 1; PG is held low
+* only through the operating point, so the logic starts from reset
+.param vpre=0.9
+.include $ROOT/benches/preset.spice
+
+.control
+set num_threads=1
+tran 1n 3u 0 0.2n
+write regulate.raw
+.endc
+.end

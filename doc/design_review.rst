@@ -1,0 +1,226 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the project keeps the findings here
+with the test or run that covers each. Severity is *high* where a row of the
+specification fails or a thin-oxide device is overstressed, *medium* where a budget or a
+margin is lost, and *low* for cost and schedule. "Runs now" says whether the covering
+test runs in CI today.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - 1
+     - A 0.75 V reference on a 5/6 divider, against the 0.600 V that the corners set,
+       regulates at 0.72 V.
+     - high
+     - VREF = 0.600 V, divider 2/3 of equal rppd units, VLIM = 23/12 VREF by resistor
+       ratio.
+     - ``vout_avg``, ``comp_cal``, ``comp_trim`` (decision time at slow)
+     - yes
+   * - 2
+     - The lower cell's link sees NXT = VOUT, conducts in phase 1 and overlaps BOT-VSS at
+       the 1 to 2 toggle.
+     - high
+     - The lower cell's NXT is tied to its own TOP, so its flying inverter holds the link
+       off (``sc_unit``).
+     - ``stress_regulate``, ``efficiency``
+     - yes
+   * - 3
+     - A level-shifter latch wakes either way, turns both top switches of a cell on and
+       pulls VOUT towards 1.8 V.
+     - high
+     - ``ls_up`` is skewed and biased by small caps to rails so that it wakes with its
+       switch off; no edge reaches it before the logic raises PRE.
+     - ``stress_startup``
+     - yes
+   * - 4
+     - The limiter only sources, so VTOP - VOUT overshoots to 1.34 to 1.41 V at the end
+       of start-up, on load release and at enable.
+     - high
+     - sg13_hv sink clamp above VLIM + 40 mV, adaptive gate drive, soft start, 300 pF
+       reservoir, units in alternate phases.
+     - the three stress rows, ``limiter_tran``
+     - yes
+   * - 5
+     - A 0.1 to 1 mA step drains VTOP faster than the limiter reacts (53 to 76 mV of
+       undershoot).
+     - high
+     - Crossover of at least 2 MHz at 0.1 mA, 300 pF reservoir, alternate phases.
+     - ``undershoot``, ``limiter_ac``, ``limiter_tran``
+     - yes
+   * - 6
+     - EN falling strands the upper domain; flying capacitors reach 1.47 V.
+     - high
+     - sg13_hv switch ties VTOP to VOUT when EN falls.
+     - ``stress_startup`` (disable at 3 us, restart at 4 us)
+     - yes
+   * - 7
+     - The pair's I/gm spreads 2.5 to 4 times over corners, so one trim step cannot serve
+       both range and resolution.
+     - high
+     - Input pair in weak to moderate inversion; range and step printed at each corner.
+     - ``offset_after_cal`` at every corner, ``comp_trim``
+     - yes
+   * - 8
+     - Free-running logic at 80 MHz costs about 50 uA at zero load.
+     - medium
+     - Two clock gates; after READY only the decision latch and its gate run every
+       cycle, and the phase flip-flops clock on a fire.
+     - ``iq_zero_load``, ``efficiency``
+     - yes
+   * - 9
+     - A zero-load run long enough for several fires, and 13 whole-converter runs,
+       overrun CI.
+     - low
+     - Preset state by ``.ic``; zero-load current by decomposition over about 2 us;
+       CI time recorded in the README.
+     - ``idle``; README
+     - yes
+
+Findings of the project
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - P1
+     - With only S as input, a non-overlap generator always has one phase on, and the
+       level shifters wake in states that the logic did not ask for.
+     - high
+     - ``noc`` has an ON input, driven by the logic's PRE. While ON is low every unit is
+       held in phase 2 (see R2), and the phase-2 level shifter is wired so that it wakes
+       with its switch on.
+     - ``stress_startup``
+     - yes
+   * - P2
+     - The logic had no way to know that VCTL is valid, so its flip-flops could wake in
+       any state (second review, case 2).
+     - high
+     - ``vctl`` has a supply-good output PG, which holds ``ctrl`` in asynchronous reset
+       with EN.
+     - ``logic_reset``, ``startup``
+     - yes; the run from scrambled flip-flop states is pending
+   * - P3
+     - The plan's 0.76 mm2 of cap_cmim is over four times the kit's recommended total
+       MIM area per chip (rule MIM.gR, 0.175 mm2).
+     - medium
+     - None yet; to be settled with the layout (part of the output capacitor could move
+       to MOS capacitance).
+     - none
+     - no
+   * - P4
+     - The logic is two thirds of the converter's devices, and the PSP model costs about
+       30 us of CPU a device and time point, so a whole-converter microsecond costs about
+       5 CPU-minutes.
+     - low
+     - Area-mapped logic with no pointer flip-flops; presets; the decision sampled on
+       the falling edge so that one clock suffices per decision.
+     - README (CI time)
+     - yes
+
+Review of the changed plan
+--------------------------
+
+The changes above, and the others made while building the first circuit (capacitive
+level shifter, switch sizes, decision on the falling edge, start-up order, bench
+presets), were reviewed by a reviewer given only the specification, the plan and a
+list of the changes. The reviewer's numbers came from small ngspice runs with ideal
+drivers and an ideal limiter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - R1
+     - At phase-2 entry the packet returns through BOT-VSS; with BOT-VSS as strong as
+       TOP-VOUT, BOT dips 0.10 V below VSS and the off BOT-VOUT PMOS, gate at VCTL, sees
+       1.35 V at VCTL = 1.25 V.
+     - high
+     - BOT-VSS is 16 um, four times TOP-VOUT, so the dip is about a fifth of the packet
+       step. VCTL's upper end stays a margin item (see ``vctl_load``).
+     - ``stress_regulate``, ``stress_loadstep``
+     - yes
+   * - R2
+     - EN falling reset the logic, which opened every switch before VTOP was tied to
+       VOUT; floating BOT plates went to -0.45 V and the BOT-VOUT PMOS saw 1.6 V.
+     - high
+     - The logic's reset state is phase 2 for every unit (``noc`` with ON low), so both
+       plates stay held while VTOP is tied to VOUT, and the capacitors discharge with
+       VOUT.
+     - ``stress_startup`` (disable at 3 us)
+     - yes
+   * - R3
+     - A precharge edge into a capacitive level shifter while VTOP - VOUT is below
+       0.5 V drives its latch nodes past both rails (1.3 to 1.6 V).
+     - high
+     - Precharge waits 24 clocks (300 ns) after reset release, after the limiter's
+       250 ns soft start; until then the units sit in phase 2 and no edge reaches the
+       H domain.
+     - ``stress_startup``
+     - yes; no bench yet sweeps the H rail at the first edge
+   * - R4
+     - Benches preset the level-shifter latches in their running state while the logic
+       starts from reset, so the first edges drive latches that are already set.
+     - high
+     - The preset is the reset state: every unit in phase 2, phase-1 shifters off,
+       phase-2 shifters on.
+     - ``regulate``, ``loadstep``, ``idle``
+     - yes
+   * - R5
+     - The soft start and the precharge charge the reservoir and flying capacitors
+       through VOUT, so at zero load VOUT reaches 1.16 to 1.27 V before regulation and
+       decays over hundreds of microseconds (second review, case 1).
+     - medium
+     - Holding phase 2 through the soft start lowers it. A VOUT shunt before READY is
+       not built.
+     - none yet
+     - no (pending ``startup_zero_load``)
+   * - R6
+     - With presets the benches spend about 0.4 us before READY; the load switched in at
+       READY is a step inside the ripple window, and a loadstep window that holds the
+       pre-READY droop hides undershoot.
+     - medium
+     - The ``regulate`` window starts 0.5 us after READY and lasts 2 us; the loadstep
+       edge comes more than 1.2 us after READY.
+     - ``regulate``, ``loadstep``
+     - yes
+   * - R7
+     - The toggle lands about 1.5 ns after the CLK falling edge, 4.5 to 5 ns before the
+       next strobe, and the charge arrives over a 15 ns time constant, so the comparator
+       sees only part of a packet at the next decision.
+     - low
+     - Taken into the model's regulation term; the text no longer claims that FB
+       settles before the next strobe.
+     - ``model``
+     - no (model pending)
+   * - R8
+     - The logic alone costs about 3 CPU-minutes a simulated microsecond; a 5 us
+       startup run costs 40 to 60 CPU-minutes.
+     - low
+     - Recorded in the README with the measured CI time.
+     - README
+     - yes

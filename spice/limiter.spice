@@ -1,0 +1,194 @@
+* whetcap top-rail limiter
+
+.subckt limiter VIN VOUT VTOP VREF EN IB VSS
+XCORE VIN VOUT VTOP VREF EN IB VSS X X limiter_core
+.ends limiter
+
+* the core brings out the sense node XS and the amplifier input XA, so that a
+* testbench can open the loop there
+.subckt limiter_core VIN VOUT VTOP VREF EN IB VSS XS XA
+
+* enable level shift, Q and QB are high while EN is low
+XMQU Q EN VIN VIN sg13_hv_pmos w=0.3u l=20u
+XMQ Q EN VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMPI P Q VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMNI P Q VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMQBP QB P VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMQBN QB P VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* soft start ramp, about 500 ns to VREF
+XMSS SS IB VIN VIN sg13_hv_pmos w=1u l=1u
+XCSS SS VSS cap_cmim w=17u l=17u
+XMSSR SS QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* the ramp reaches the amplifier through a 150 ns low-pass, so the pass
+* current falls smoothly at its end and the slow integrator can follow
+XRSS SS SSF VSS rppd w=0.5u l=961u
+XCSF SSF VSS cap_cmim w=14u l=14u
+
+* VREF to current, the lower of VREF and SS wins
+XM0T T0 IB VIN VIN sg13_hv_pmos w=1u l=2u
+* five times the tail until SS passes about 1.4 V, so O0 slews to its
+* operating point within the soft start
+XM0BT BT0 IB VIN VIN sg13_hv_pmos w=5u l=2u
+XM0BS T0 SS BT0 VIN sg13_hv_pmos w=1u l=0.5u
+XM0A D0 VREF T0 T0 sg13_hv_pmos w=4u l=1u
+XM0S D0 SSF T0 T0 sg13_hv_pmos w=4u l=1u
+XM0B O0 S T0 T0 sg13_hv_pmos w=4u l=1u
+XM0C D0 D0 VSS VSS sg13_hv_nmos w=2u l=2u
+XM0D O0 D0 VSS VSS sg13_hv_nmos w=2u l=2u
+XC0 O0 VSS cap_cmim w=10u l=10u
+XM0OFF O0 QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMVI DV O0 S S sg13_hv_nmos w=8u l=1u
+* 1.2 Mohm, 0.5 uA at VREF
+XR1 S VSS VSS rppd w=0.5u l=2308u
+
+* reference current to a 1:4 sink with low compliance, so the string works
+* down to VOUT = 0 during start-up
+XMPD DV DV VIN VIN sg13_hv_pmos w=2u l=4u
+XMPM ND DV VIN VIN sg13_hv_pmos w=2u l=4u
+XMND ND ND VSS VSS sg13_hv_nmos w=2u l=4u
+XMNS X40 ND VSS VSS sg13_hv_nmos w=8u l=4u ng=4
+
+* sense string at 2 uA: VLIM = 23/12 VREF from VTOP to XS, taps 40 mV
+* either side of XS for the sag and clamp detectors
+* the string sits over a well tied to VTOP, so its own capacitance makes XS
+* follow VTOP instead of lagging it
+XR2 VTOP XUP VTOP rppd w=0.5u l=1041u
+XRUP XUP XS VTOP rppd w=0.5u l=38u
+XR40 XS X40 VTOP rppd w=0.5u l=38u
+XCFF VTOP XS cap_cmim w=7u l=7u
+
+* error amplifier, mirrored output so that O reaches VIN and the pass can be
+* shut at the fast corner
+XM1T T1 IB VIN VIN sg13_hv_pmos w=1u l=1u
+XM1A D1 XA T1 T1 sg13_hv_pmos w=8u l=1u
+XM1B E1 VOUT T1 T1 sg13_hv_pmos w=8u l=1u
+XM1C D1 D1 VSS VSS sg13_hv_nmos w=2u l=2u
+XM1D E1 E1 VSS VSS sg13_hv_nmos w=2u l=2u
+XM1E O D1 VSS VSS sg13_hv_nmos w=4u l=2u
+XM1F F1 E1 VSS VSS sg13_hv_nmos w=4u l=2u
+XM1G F1 F1 VIN VIN sg13_hv_pmos w=4u l=2u
+XM1H O F1 VIN VIN sg13_hv_pmos w=4u l=2u
+XRZ O OZ VSS rppd w=0.5u l=423u
+XCC1 OZ VSS cap_cmim w=75u l=60u
+XCC2 OZ VSS cap_cmim w=75u l=60u
+XCC3 OZ VSS cap_cmim w=75u l=60u
+* during the soft start the tail is ten times larger and XRZ is shunted by a
+* tenth, which keeps the crossover but lets the integrator slew ten times
+* faster
+XM1TB T1B IB VIN VIN sg13_hv_pmos w=9u l=1u
+XM1TS T1 PREB T1B VIN sg13_hv_pmos w=2u l=0.45u
+XRZB O OZB VSS rppd w=0.5u l=47u
+XMZS OZB PRE OZ VSS sg13_hv_nmos w=2u l=0.45u
+XMPRI PREB PRE VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMPRN PREB PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOOFF O P VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMOZOFF OZ P VIN VIN sg13_hv_pmos w=4u l=0.45u
+
+* gate driver: follower with a fixed bias and a 1/100 diode of the pass
+XMF VSS O G G sg13_hv_pmos w=8u l=0.45u
+XMFB G IB VIN VIN sg13_hv_pmos w=1u l=2u
+XMD G G VIN VIN sg13_hv_pmos w=8u l=0.45u
+XMGOFF G P VIN VIN sg13_hv_pmos w=2u l=0.45u
+XCWG G VSS cparasitic c=50f
+
+* pass device, sized for 1.5 mA at the slow corner with the gate near 1 V
+XMP VTOP G VIN VIN sg13_hv_pmos w=800u l=0.45u ng=80
+
+* clamp driver, mirrored output to reach VOUT + 1 V, tail grows with the
+* pass current so that it is fast right after a heavy load
+XM2T T2 IB VIN VIN sg13_hv_pmos w=2u l=1u
+XM2S T2 G VIN VIN sg13_hv_pmos w=4u l=0.45u
+XM2A D2 X40 T2 T2 sg13_hv_pmos w=4u l=1u
+XM2B E2 VOUT T2 T2 sg13_hv_pmos w=4u l=1u
+XM2C D2 D2 VSS VSS sg13_hv_nmos w=2u l=2u
+XM2D E2 E2 VSS VSS sg13_hv_nmos w=2u l=2u
+XM2E CG D2 VSS VSS sg13_hv_nmos w=8u l=2u
+XM2F F2 E2 VSS VSS sg13_hv_nmos w=4u l=2u
+XM2G F2 F2 VIN VIN sg13_hv_pmos w=4u l=2u
+XM2H CG F2 VIN VIN sg13_hv_pmos w=8u l=2u
+XM2OFF CG QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* CG idles one threshold below VOUT rather than at VSS, which halves the
+* swing the clamp driver needs before the clamp conducts
+XM2K VOUT VOUT CG CG sg13_hv_nmos w=1u l=1u
+* while the clamp conducts, OZ is lifted by about 20 uA, so the integrator
+* follows a release instead of leaving the clamp to carry the pass current
+XM2NI CGB CG VOUT VOUT sg13_hv_nmos w=1u l=0.5u
+XM2PI CGB IB VIN VIN sg13_hv_pmos w=0.5u l=2u
+XM2J OZ CGB VIN VIN sg13_hv_pmos w=2u l=1u
+
+* sag detector: while VTOP - VOUT is 40 mV or more below VLIM it pulls OZ
+* down, which carries the soft start and large demand steps
+XM3T T3 IB VIN VIN sg13_hv_pmos w=1u l=4u
+XM3S T3 G VIN VIN sg13_hv_pmos w=1u l=0.45u
+XM3A O3 XUP T3 T3 sg13_hv_pmos w=4u l=1u
+XM3B D3 VOUT T3 T3 sg13_hv_pmos w=4u l=1u
+XM3C D3 D3 VSS VSS sg13_hv_nmos w=2u l=2u
+XM3D O3 D3 VSS VSS sg13_hv_nmos w=2u l=2u
+XM3E OZ O3 VSS VSS sg13_hv_nmos w=1u l=1u
+XM3OFF O3 QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* the sag detector waits until the soft start is over, since it would
+* overdrive OZ while VTOP lags the ramp
+XM3PRE O3 PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* start of the integrator: OZ is parked at VIN while disabled and pulled down
+* during the soft start, never below a three-diode replica of pass diode,
+* follower and pull-down, so the pass starts near its zero-demand current
+XMPA PRA Q VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMPB PRE SS PRA VIN sg13_hv_pmos w=1u l=0.5u
+XMPC PRE SS VSS VSS sg13_hv_nmos w=0.3u l=2u
+XMPQ PRE Q VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMR1 R1 R1 VIN VIN sg13_hv_pmos w=2u l=0.45u
+XMR2 R2 R2 R1 R1 sg13_hv_pmos w=2u l=0.45u
+XMR3 RG RG R2 R2 sg13_hv_pmos w=2u l=0.45u
+XMRB NRB IB VIN VIN sg13_hv_pmos w=2u l=1u
+XMRBD NRB NRB NRS VSS sg13_hv_nmos w=2u l=4u
+XMRS RG NRB NRS VSS sg13_hv_nmos w=2u l=4u
+XMRW NRS PRE VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMPF PFD RG OZ VIN sg13_hv_pmos w=8u l=0.45u
+XMPW PFD PRE VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* sink clamp from VTOP to VOUT
+XMC VTOP CG VOUT VOUT sg13_hv_nmos w=100u l=0.45u ng=10
+
+* ties VTOP to VOUT while EN is low
+XMTIE VTOP QB VOUT VOUT sg13_hv_nmos w=60u l=0.45u ng=6
+
+* reservoir, 36 x 8.4 pF from VTOP to VOUT
+XCT1 VTOP VOUT cap_cmim w=75u l=75u
+XCT2 VTOP VOUT cap_cmim w=75u l=75u
+XCT3 VTOP VOUT cap_cmim w=75u l=75u
+XCT4 VTOP VOUT cap_cmim w=75u l=75u
+XCT5 VTOP VOUT cap_cmim w=75u l=75u
+XCT6 VTOP VOUT cap_cmim w=75u l=75u
+XCT7 VTOP VOUT cap_cmim w=75u l=75u
+XCT8 VTOP VOUT cap_cmim w=75u l=75u
+XCT9 VTOP VOUT cap_cmim w=75u l=75u
+XCT10 VTOP VOUT cap_cmim w=75u l=75u
+XCT11 VTOP VOUT cap_cmim w=75u l=75u
+XCT12 VTOP VOUT cap_cmim w=75u l=75u
+XCT13 VTOP VOUT cap_cmim w=75u l=75u
+XCT14 VTOP VOUT cap_cmim w=75u l=75u
+XCT15 VTOP VOUT cap_cmim w=75u l=75u
+XCT16 VTOP VOUT cap_cmim w=75u l=75u
+XCT17 VTOP VOUT cap_cmim w=75u l=75u
+XCT18 VTOP VOUT cap_cmim w=75u l=75u
+XCT19 VTOP VOUT cap_cmim w=75u l=75u
+XCT20 VTOP VOUT cap_cmim w=75u l=75u
+XCT21 VTOP VOUT cap_cmim w=75u l=75u
+XCT22 VTOP VOUT cap_cmim w=75u l=75u
+XCT23 VTOP VOUT cap_cmim w=75u l=75u
+XCT24 VTOP VOUT cap_cmim w=75u l=75u
+XCT25 VTOP VOUT cap_cmim w=75u l=75u
+XCT26 VTOP VOUT cap_cmim w=75u l=75u
+XCT27 VTOP VOUT cap_cmim w=75u l=75u
+XCT28 VTOP VOUT cap_cmim w=75u l=75u
+XCT29 VTOP VOUT cap_cmim w=75u l=75u
+XCT30 VTOP VOUT cap_cmim w=75u l=75u
+XCT31 VTOP VOUT cap_cmim w=75u l=75u
+XCT32 VTOP VOUT cap_cmim w=75u l=75u
+XCT33 VTOP VOUT cap_cmim w=75u l=75u
+XCT34 VTOP VOUT cap_cmim w=75u l=75u
+XCT35 VTOP VOUT cap_cmim w=75u l=75u
+XCT36 VTOP VOUT cap_cmim w=75u l=75u
+.ends limiter_core

@@ -11,6 +11,13 @@ XDIV VOUT VSS FB divider
 XCMP VREF FB VREF CAL CLK VCTL VSS T0 T1 T2 T3 T4 T5 DEC comparator
 XCTRL CLK EN PG DEC MODE13 CAL T0 T1 T2 T3 T4 T5 S0 S1 S2 S3 PRE READY VCTL VSS ctrl
 
+* input decoupling, 4 x 5 pF, so that the supply's 1 nH resonates near 1.1 GHz
+* rather than with the devices' few femtofarads
+XCIN1 VIN VSS cap_cmim w=57.7u l=57.7u
+XCIN2 VIN VSS cap_cmim w=57.7u l=57.7u
+XCIN3 VIN VSS cap_cmim w=57.7u l=57.7u
+XCIN4 VIN VSS cap_cmim w=57.7u l=57.7u
+
 * reference decoupling, 1 pF
 XCREF VREF VSS cap_cmim w=25.8u l=25.8u
 

@@ -1,0 +1,191 @@
+comparator offset before and after calibration
+
+.param tstep=12.5n
+* The offset before calibration is taken while EN is low and the logic holds code 32.
+* EN rises 3 ns after rising edge 23. The logic then needs about 30 clocks to calibrate
+* (33 with its present counts), and the offset after calibration is taken from rising
+* edge 60 on.
+.param ten={2n+23*tstep+3n}
+* before: 1.5 mV a cycle, -16.5 mV at rising edge 1 to +16.5 mV at edge 23
+.param slope_before={1.5m/tstep}
+.param start_before={-16.5m-slope_before*(2n+tstep)}
+* after: 0.25 mV a cycle, -3 mV at rising edge 60 to +3 mV at edge 84
+.param slope_after={0.25m/tstep}
+.param start_after={-3m-slope_after*(2n+60*tstep)}
+.csparam tstep_value={tstep}
+.csparam slope_before_value={slope_before}
+.csparam start_before_value={start_before}
+.csparam slope_after_value={slope_after}
+.csparam start_after_value={start_after}
+.csparam vctl_level=1.15
+
+* supply, clock, enable and mode
+VCTL vctl 0 1.15
+VCK clks 0 PULSE(0 {vclk} 2n 100p 100p 6.15n {tstep})
+RCK clks clk 50
+VEN ens 0 PWL(0 0 {ten} 0 {ten+100p} {vclk})
+REN ens en 50
+VMODE modes 0 0
+RMODE modes mode13 50
+
+* inputs through the reference and divider impedances
+* INP ramps slowly against INN. Between the ramps the gates sit on VREF and INP is free.
+VP inps 0 PWL(0 {0.6+start_before}
++ {2n+23*tstep+1n} {0.6+start_before+slope_before*(2n+23*tstep+1n)}
++ {2n+59*tstep} {0.6+start_after+slope_after*(2n+59*tstep)}
++ {2n+84*tstep+7n} {0.6+start_after+slope_after*(2n+84*tstep+7n)})
+RP inps inp 1k
+CP inp 0 1p
+VN inns 0 0.6
+RN inns inn 100k
+CN inn 0 0.5p
+VR vrefs 0 0.6
+RR vrefs vref 1k
+CR vref 0 1p
+
+XCOMP inp inn vref cal clk vctl 0 t0 t1 t2 t3 t4 t5 dec comparator
+XCTRL clk en vctl dec mode13 cal t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 pre ready vctl 0 ctrl
+
+* estimated wire loads and next stages
+CDEC dec 0 10f
+CS0 s0 0 5f
+CS1 s1 0 5f
+CS2 s2 0 5f
+CS3 s3 0 5f
+CPRE pre 0 5f
+CREADY ready 0 5f
+
+.control
+set num_threads=1
+save v(dec) v(cal) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+* cap the step at 0.1 ns, because at 0.2 ns the offset before moved by one ramp step
+tran 0.1n 1059n 0 0.1n
+echo comp_cal: transient done
+let half = vctl_level / 2
+let before_ok = 1
+let after_ok = 1
+
+* read the code at an edge as a number
+let t_hold = 2e-9 + 12 * tstep_value
+let t_release = 2e-9 + 60 * tstep_value
+let code_hold = 0
+let code = 0
+let weight = 1
+foreach bit t0 t1 t2 t3 t4 t5
+  meas tran level find v($bit) at=$&t_hold
+  if level gt half
+    let code_hold = code_hold + weight
+  end
+  meas tran level find v($bit) at=$&t_release
+  if level gt half
+    let code = code + weight
+  end
+  let weight = 2 * weight
+end
+echo comp_cal: code $&code_hold before the search, $&code after
+
+* check the sequence
+let t_enable = 2e-9 + 23 * tstep_value + 3e-9
+meas tran cal_hold find v(cal) at=$&t_hold
+meas tran ready_hold find v(ready) at=$&t_hold
+meas tran cal_sar max v(cal) from=$&t_enable to=$&t_release
+meas tran cal_end find v(cal) at=$&t_release
+meas tran ready_end find v(ready) at=$&t_release
+if code_hold ne 32
+  echo comp_cal: code was not 32 before the search
+  let before_ok = 0
+end
+if cal_hold gt half
+  echo comp_cal: CAL high while EN is low
+  let before_ok = 0
+end
+if ready_hold gt half
+  echo comp_cal: READY high while EN is low
+  let before_ok = 0
+  let after_ok = 0
+end
+if cal_sar lt half
+  echo comp_cal: CAL never rose after EN
+  let after_ok = 0
+end
+if cal_end gt half
+  echo comp_cal: CAL still high after the search
+  let after_ok = 0
+end
+if ready_end lt half
+  echo comp_cal: READY not set
+  let after_ok = 0
+end
+
+* before: first of rising edges 1 to 23 whose DEC reads 1
+let found_before = 0
+let tsample = 2e-9 + tstep_value + 6.2e-9
+meas tran sample find v(dec) at=$&tsample
+if sample gt half
+  echo comp_cal: DEC already 1 at -16.5 mV, offset before out of range
+  let before_ok = 0
+end
+let k = 2
+while k le 23
+  let tsample = 2e-9 + k * tstep_value + 6.2e-9
+  meas tran sample find v(dec) at=$&tsample
+  if found_before eq 0
+    if sample gt half
+      let found_before = k
+    end
+  end
+  let k = k + 1
+end
+if found_before eq 0
+  echo comp_cal: DEC still 0 at +16.5 mV, offset before out of range
+  let before_ok = 0
+end
+
+* after: first of rising edges 60 to 84 whose DEC reads 1
+let found_after = 0
+let tsample = t_release + 6.2e-9
+meas tran sample find v(dec) at=$&tsample
+if sample gt half
+  echo comp_cal: DEC already 1 at -3 mV, offset after out of range
+  let after_ok = 0
+end
+let k = 61
+while k le 84
+  let tsample = 2e-9 + k * tstep_value + 6.2e-9
+  meas tran sample find v(dec) at=$&tsample
+  if found_after eq 0
+    if sample gt half
+      let found_after = k
+    end
+  end
+  let k = k + 1
+end
+if found_after eq 0
+  echo comp_cal: DEC still 0 at +3 mV, offset after out of range
+  let after_ok = 0
+end
+
+* The threshold lies between the last edge read 0 and the first read 1. INP lags its
+* source by the 1 ns input time constant.
+if before_ok eq 1
+  let t_before = 2e-9 + (found_before - 0.5) * tstep_value
+  let offset_before_mv = 1e3 * (start_before_value + slope_before_value * (t_before - 1e-9))
+  let offset_before_abs_mv = abs(offset_before_mv)
+  echo offset_before_mv = $&offset_before_mv
+  echo offset_before_abs_mv = $&offset_before_abs_mv
+else
+  echo comp_cal: no offset before calibration
+end
+if after_ok eq 1
+  let t_after = 2e-9 + (found_after - 0.5) * tstep_value
+  let offset_after_mv = 1e3 * (start_after_value + slope_after_value * (t_after - 1e-9))
+  let offset_after_abs_mv = abs(offset_after_mv)
+  echo offset_after_mv = $&offset_after_mv
+  echo offset_after_abs_mv = $&offset_after_abs_mv
+  echo trim_code = $&code
+else
+  echo comp_cal: no offset after calibration
+end
+.endc
+
+.end

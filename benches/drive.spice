@@ -20,6 +20,10 @@ Vvref vref_src 0 0.6
 Rvref vref_src vref 1k
 
 XDUT vin vout 0 clk en vref mode13 ready whetcap
+
+* tighter tolerance: the comparator resolving from balanced inputs during
+* calibration stalled the time step at the default
+.option reltol=1e-4
 Cready ready 0 10f
 
 .save v(vout) v(ready) v(vin) v(clk_src) v(en_src) v(mode_src) v(vref_src)

@@ -14,10 +14,6 @@ Bload ld 0 I = v(ld) / 900 * min(1, max(0, (v(ready) - 0.3) / 0.6))
 .param vpre=0.9
 .include $ROOT/benches/preset.spice
 
-* tighter tolerance: the comparator resolving from balanced inputs during
-* calibration stalled the time step at the default
-.option reltol=1e-4
-
 .control
 set num_threads=1
 tran 1n 3u 0 0.2n

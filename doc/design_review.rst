@@ -135,6 +135,39 @@ Findings of the project
        the falling edge so that one clock suffices per decision.
      - README (CI time)
      - yes
+   * - P5
+     - The StrongARM's evaluation kick on the divider tap (100 kohm, 0.5 pF) gave an
+       offset of about 8 mV that calibration cannot see, because the inputs are shorted
+       to VREF while it runs.
+     - high
+     - The comparator samples its inputs: the input switches open for every
+       evaluation and a 74 fF capacitor holds each gate.
+     - ``offset_after_cal``, ``comp_trim``
+     - yes
+   * - P6
+     - The limiter's integrator, slow enough for phase margin at zero demand, slews at
+       about 55 mV/us: the soft start takes 0.9 to 2 us instead of 250 ns and
+       overshoots VTOP - VOUT to 1.26 to 1.29 V, a 0 to 3 mA demand step collapses VTOP,
+       and the crossover at 0.1 mA is about 1 MHz.
+     - high
+     - Not fixed in this cut; a class-AB error amplifier is the likely fix. Until then
+       precharge after 300 ns meets a partly risen H rail (see R3).
+     - ``limiter_tran``, ``limiter_ac``, ``stress_startup``, ``startup``
+     - yes; own rows not yet written
+   * - P7
+     - Unloaded, VCTL rises to 1.29 V at the fast corner, 10 mV under the thin-oxide
+       rating, and the comparator's worst device then sees 1.300 V.
+     - high
+     - Not fixed; VCTL's bleed or reference must come down (R1 asks for 1.20 V at most).
+     - ``vctl_load``, the stress rows
+     - yes
+   * - P8
+     - The converter's MIM capacitors use cap_cmim pieces of at most 75 um a side, the
+       range that the kit's models state; the first flying capacitor used 81.5 um.
+     - low
+     - Five 73 um pieces a flying capacitor.
+     - none
+     - no
 
 Review of the changed plan
 --------------------------

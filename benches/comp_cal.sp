@@ -17,10 +17,23 @@ comparator offset before and after calibration
 .csparam start_before_value={start_before}
 .csparam slope_after_value={slope_after}
 .csparam start_after_value={start_after}
-.csparam vctl_level=1.15
 
-* supply, clock, enable and mode
-VCTL vctl 0 1.15
+* supply: the comparator and the logic run from the real control supply, fed
+* from VIN through the plan's 0.5 ohm and 1 nH, with its bias. The supply blocks
+* are enabled from time zero (the operating point finds them running); the
+* logic's EN is driven apart from theirs, so that the logic holds code 32 while
+* the offset before calibration is read
+VVIN vins 0 {vdd}
+RVIN vins vinl 0.5
+LVIN vinl vin 1n
+VENS enss 0 {vclk}
+RENS enss ensup 50
+XBIAS vin ensup 0 ib bias
+XVCTL vin ensup ib vctl 0 pg vctl
+* the limiter's two IB mirror loads
+XMLOAD1 0 ib vin vin sg13_hv_pmos w=2u l=1u
+XMLOAD2 0 ib vin vin sg13_hv_pmos w=2u l=1u
+* clock, enable and mode
 VCK clks 0 PULSE(0 {vclk} 2n 100p 100p 6.15n {tstep})
 RCK clks clk 50
 VEN ens 0 PWL(0 0 {ten} 0 {ten+100p} {vclk})
@@ -44,7 +57,7 @@ RR vrefs vref 1k
 CR vref 0 1p
 
 XCOMP inp inn vref cal clk vctl 0 t0 t1 t2 t3 t4 t5 dec comparator
-XCTRL clk en vctl dec mode13 cal t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 pre ready vctl 0 ctrl
+XCTRL clk en pg dec mode13 cal t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 pre ready vctl 0 ctrl
 
 * estimated wire loads and next stages
 CDEC dec 0 10f
@@ -57,10 +70,12 @@ CREADY ready 0 5f
 
 .control
 set num_threads=1
-save v(dec) v(cal) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+save v(vctl) v(pg) v(dec) v(cal) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 * cap the step at 0.1 ns, because at 0.2 ns the offset before moved by one ramp step
 tran 0.1n 1059n 0 0.1n
 echo comp_cal: transient done
+meas tran vctl_level avg v(vctl) from=2n to=289n
+echo comp_cal: control supply $&vctl_level V
 let half = vctl_level / 2
 let before_ok = 1
 let after_ok = 1

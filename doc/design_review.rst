@@ -168,6 +168,29 @@ Findings of the project
      - Five 73 um pieces a flying capacitor.
      - none
      - no
+   * - P9
+     - With a fixed round-robin order, units that start in alternate phases fire in
+       the phase order 2,1,2,1,1,2,1,2, so once in eight fires two phase-1 toggles come
+       together; each takes its packet from the reservoir and gives VOUT nothing until
+       the limiter refills it. A load step just before that pair undershoots about
+       twice as far as one before a phase-2 toggle (second review, case 3).
+     - high
+     - The logic swaps the order within each pair of units on alternate rounds
+       (0,1,2,3 then 1,0,3,2), so phase-1 and phase-2 toggles strictly alternate.
+     - ``logic_tb`` (the order), ``undershoot`` (one step instant)
+     - yes; stepping at several clock phases and pointer positions is pending
+       (``loadstep_phases``)
+   * - P10
+     - The trim is found once, at enable. A capacitive trim cancels an input voltage
+       that scales with n kT/q, while the threshold mismatch that it cancels hardly
+       moves, so a part trimmed at -40 C and run at 105 C is off by about 0.6 times
+       its trim (5 mV at a 2-sigma part) against 2 mV allowed (second review, case 4).
+     - high
+     - Not built: a retrim during operation, one step at a time from comparisons
+       between regulation strobes with FB isolated, is the plan; the rule is written
+       into the comparator's and the logic's descriptions.
+     - none yet
+     - no (pending ``retrim``)
 
 Review of the changed plan
 --------------------------

@@ -1,4 +1,11 @@
 // whetcap control logic
+//
+// Not built yet (pending 'retrim'): the trim is found once, at enable. The
+// capacitive trim cancels an input voltage that scales with absolute
+// temperature, so a part enabled cold and run hot drifts by about 0.6 times its
+// trim. The rule for the next cut: after READY, retrim one step at a time from
+// comparisons made between regulation strobes with FB isolated (CAL for one
+// clock), never moving the code by more than one step per decision.
 
 module ctrl (
     input  logic       CLK,

@@ -1,4 +1,8 @@
 * StrongARM regulation comparator
+* Not built yet (pending 'retrim'): the capacitive trim cancels an input voltage
+* that scales with absolute temperature, so the code found at enable drifts when
+* the part warms; the CAL switches must serve single comparisons between
+* regulation strobes for a retrim during operation.
 
 .subckt comparator INP INN VREF CAL CLK VCTL VSS T0 T1 T2 T3 T4 T5 DEC
 

@@ -90,7 +90,13 @@ else
   let pm_deg = vecmin(pmlist)
 end
 let fc_mhz_at_0p1ma = fclist[1] / 1e6
-print pm_deg fc_mhz_at_0p1ma
+
+* current into VOUT at zero demand, positive when charge is pushed into VOUT
+alterparam idem = 0
+reset
+op
+let ivout_zero_na = i(VVOUT) * 1e9
+print pm_deg fc_mhz_at_0p1ma ivout_zero_na
 .endc
 
 .end

@@ -63,12 +63,24 @@ meas tran ivref_a avg i(VVREF) from=3u to=3.5u
 let iq_limiter_ua = iq_a * 1e6
 let vref_load_na = -ivref_a * 1e9
 
+* current into VOUT at zero demand, positive when charge is pushed into VOUT
+meas tran ivout_a avg i(VVOUT) from=3u to=3.5u
+let ivout_zero_ua = ivout_a * 1e6
+
+* pass current slew, read from the limiter supply current
+meas tran tup1 when i(VMLIM)=0.5m rise=1 td=3.5u
+meas tran tup2 when i(VMLIM)=2.5m rise=1 td=3.5u
+meas tran tdown1 when i(VMLIM)=2.5m fall=1 td=4.5u
+meas tran tdown2 when i(VMLIM)=1m fall=1 td=4.5u
+let slew_up_ua_ns = 2e-3 / (tup2 - tup1) * 1e-3
+let slew_down_ua_ns = 1.5e-3 / (tdown2 - tdown1) * 1e-3
+
 * operating point at 0.5 mA
 meas tran vlim_avg_v avg vlim from=5u to=5.5u
 
 * disable: VTOP tied to VOUT
 meas tran vlim_after_disable_v find vlim at=7.7u
-print t_soft_ns sag3 sag05 sag_max_v iq_limiter_ua vref_load_na
+print t_soft_ns sag3 sag05 sag_max_v iq_limiter_ua vref_load_na ivout_zero_ua slew_up_ua_ns slew_down_ua_ns
 .endc
 
 .end

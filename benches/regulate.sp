@@ -9,9 +9,11 @@ Vsense vout ld 0
 Bload ld 0 I = v(ld) / 900 * min(1, max(0, (v(ready) - 0.3) / 0.6))
 .save i(vsense)
 
-* converter's own steady state, units precharged in phase 1; PG is held low
+* reset state near the set point (benches/preset.spice); PG is held low
 * only through the operating point, so the logic starts from reset
-.param vpre=0.9
+* Preset 10 mV under the set point, because with FB exactly at VREF every
+* strobe before READY resolves from balance and the time step collapsed.
+.param vpre=0.89
 .include $ROOT/benches/preset.spice
 
 .control

@@ -145,15 +145,19 @@ Findings of the project
      - ``offset_after_cal``, ``comp_trim``
      - yes
    * - P6
-     - The limiter's integrator, slow enough for phase margin at zero demand, slews at
-       about 55 mV/us: the soft start takes 0.9 to 2 us instead of 250 ns and
-       overshoots VTOP - VOUT to 1.26 to 1.29 V, a 0 to 3 mA demand step collapses VTOP,
-       and the crossover at 0.1 mA is about 1 MHz.
+     - The limiter's integrator, slow enough for phase margin at zero demand, slewed at
+       about 55 mV/us: the soft start took 0.9 to 2 us instead of 250 ns, a 0 to 3 mA
+       demand step collapsed VTOP, and the crossover at 0.1 mA was about 1 MHz. In the
+       whole converter VTOP then sagged for microseconds after the 1 mA load came on,
+       and ``regulate`` at tt settled at 0.33 V.
      - high
-     - Not fixed in this cut; a class-AB error amplifier is the likely fix. Until then
-       precharge after 300 ns meets a partly risen H rail (see R3).
-     - ``limiter_tran``, ``limiter_ac``, ``stress_startup``, ``startup``
-     - yes; own rows not yet written
+     - Second cut: a class-AB error amplifier, a 3 uA gate follower, a halved
+       integrator and a faster soft start. Crossover 2.2 to 3.5 MHz at 0.1 mA, margin
+       at least 50 deg, soft start 330 to 520 ns. Still missed: the 0 to 3 mA sag is
+       0.27 to 0.31 V (0.1 V wanted), the release peak reaches 1.24 to 1.25 V
+       (1.21 V wanted), and the limiter draws 15 to 23 uA against 6 uA budgeted.
+     - ``limiter_tran``, ``limiter_ac``, ``regulate``, ``stress_startup``
+     - yes; the limiter's own rows are not written yet
    * - P7
      - Unloaded, VCTL rises to 1.29 V at the fast corner, 10 mV under the thin-oxide
        rating, and the comparator's worst device then sees 1.300 V.
@@ -191,6 +195,18 @@ Findings of the project
        into the comparator's and the logic's descriptions.
      - none yet
      - no (pending ``retrim``)
+   * - P11
+     - The kit's standard cells leave the middle node of a series stack floating when
+       both devices are off, and the gate edge that turns the outer device off kicks it
+       about a quarter of the swing past the rail. In ``loadstep`` at tt the PMOS stack
+       node of a NOR2B cell in the logic reached 1.38 V with VCTL at 1.08 V, so its
+       inner device saw 1.38 V across drain and source.
+     - high
+     - Not fixed in this cut. The stress figure then sets VCTL to about 1.0 V at most at
+       every corner, which the logic's timing at the slow corner must be checked
+       against; the alternative is a cell set without floating stack nodes.
+     - ``stress_regulate``, ``stress_loadstep``, ``stress_startup``
+     - yes (missed, pending)
 
 Review of the changed plan
 --------------------------

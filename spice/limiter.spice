@@ -16,27 +16,27 @@ XMNI P Q VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMQBP QB P VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMQBN QB P VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* soft start ramp, about 500 ns to VREF
-XMSS SS IB VIN VIN sg13_hv_pmos w=1u l=1u
+* soft start ramp, SS passes VREF about 150 ns after enable
+XMSS SS IB VIN VIN sg13_hv_pmos w=1.5u l=1u
 XCSS SS VSS cap_cmim w=17u l=17u
 XMSSR SS QB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* the ramp reaches the amplifier through a 150 ns low-pass, so the pass
-* current falls smoothly at its end and the slow integrator can follow
-XRSS SS SSF VSS rppd w=0.5u l=961u
+* the ramp reaches the amplifier through a 100 ns low-pass, so the pass
+* current falls smoothly at its end and the loop can follow
+XRSS SS SSF VSS rppd w=0.5u l=640u
 XCSF SSF VSS cap_cmim w=14u l=14u
 
 * VREF to current, the lower of VREF and SS wins
 XM0T T0 IB VIN VIN sg13_hv_pmos w=1u l=2u
-* five times the tail until SS passes about 1.4 V, so O0 slews to its
-* operating point within the soft start
-XM0BT BT0 IB VIN VIN sg13_hv_pmos w=5u l=2u
-XM0BS T0 SS BT0 VIN sg13_hv_pmos w=1u l=0.5u
+* fifteen times the tail until SS passes about 1.4 V, so O0 and the string
+* current are up within the first 100 ns of the soft start
+XM0BT BT0 IB VIN VIN sg13_hv_pmos w=15u l=2u
+XM0BS T0 SS BT0 VIN sg13_hv_pmos w=2u l=0.5u
 XM0A D0 VREF T0 T0 sg13_hv_pmos w=4u l=1u
 XM0S D0 SSF T0 T0 sg13_hv_pmos w=4u l=1u
 XM0B O0 S T0 T0 sg13_hv_pmos w=4u l=1u
 XM0C D0 D0 VSS VSS sg13_hv_nmos w=2u l=2u
 XM0D O0 D0 VSS VSS sg13_hv_nmos w=2u l=2u
-XC0 O0 VSS cap_cmim w=10u l=10u
+XC0 O0 VSS cap_cmim w=7u l=7u
 XM0OFF O0 QB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMVI DV O0 S S sg13_hv_nmos w=8u l=1u
 * 1.2 Mohm, 0.5 uA at VREF
@@ -44,10 +44,12 @@ XR1 S VSS VSS rppd w=0.5u l=2308u
 
 * reference current to a 1:4 sink with low compliance, so the string works
 * down to VOUT = 0 during start-up
-XMPD DV DV VIN VIN sg13_hv_pmos w=2u l=4u
-XMPM ND DV VIN VIN sg13_hv_pmos w=2u l=4u
-XMND ND ND VSS VSS sg13_hv_nmos w=2u l=4u
-XMNS X40 ND VSS VSS sg13_hv_nmos w=8u l=4u ng=4
+* the sink keeps l = 2 um: shorter cuts the phase margin at 1.5 mA, longer
+* delays the string current at enable
+XMPD DV DV VIN VIN sg13_hv_pmos w=1u l=2u
+XMPM ND DV VIN VIN sg13_hv_pmos w=1u l=2u
+XMND ND ND VSS VSS sg13_hv_nmos w=2u l=2u
+XMNS X40 ND VSS VSS sg13_hv_nmos w=8u l=2u
 
 * sense string at 2 uA: VLIM = 23/12 VREF from VTOP to XS, taps 40 mV
 * either side of XS for the sag and clamp detectors
@@ -60,22 +62,44 @@ XCFF VTOP XS cap_cmim w=7u l=7u
 
 * error amplifier, mirrored output so that O reaches VIN and the pass can be
 * shut at the fast corner
-XM1T T1 IB VIN VIN sg13_hv_pmos w=1u l=1u
+* 1 uA tail sets the crossover, 2 MHz at 0.1 mA
+XM1T T1 IB VIN VIN sg13_hv_pmos w=2u l=1u
 XM1A D1 XA T1 T1 sg13_hv_pmos w=8u l=1u
 XM1B E1 VOUT T1 T1 sg13_hv_pmos w=8u l=1u
-XM1C D1 D1 VSS VSS sg13_hv_nmos w=2u l=2u
-XM1D E1 E1 VSS VSS sg13_hv_nmos w=2u l=2u
-XM1E O D1 VSS VSS sg13_hv_nmos w=4u l=2u
-XM1F F1 E1 VSS VSS sg13_hv_nmos w=4u l=2u
-XM1G F1 F1 VIN VIN sg13_hv_pmos w=4u l=2u
-XM1H O F1 VIN VIN sg13_hv_pmos w=4u l=2u
+* mirrors at l = 1 um, since their poles at 2 um cost 20 deg at 10 MHz
+XM1C D1 D1 VSS VSS sg13_hv_nmos w=2u l=1u
+XM1D E1 E1 VSS VSS sg13_hv_nmos w=2u l=1u
+XM1E O D1 VSS VSS sg13_hv_nmos w=4u l=1u
+XM1F F1 E1 VSS VSS sg13_hv_nmos w=4u l=1u
+XM1G F1 F1 VIN VIN sg13_hv_pmos w=4u l=1u
+XM1H O F1 VIN VIN sg13_hv_pmos w=4u l=1u
+* adaptive tail (class AB): the unbalance of the pair is added to the tail
+* with a gain of 0.8, so the output current reaches about five times the
+* quiescent tail on a large error
+* the copies compare half of one branch with 0.625 of the other, so only
+* the standing current flows at balance and the pair keeps its gain
+* a standing current of 0.1 to 0.3 uA keeps BA and BB one threshold below
+* VIN, otherwise the boost starts 70 ns late
+XMAA BA D1 VSS VSS sg13_hv_nmos w=1u l=1u
+XMAB BA F1 VIN VIN sg13_hv_pmos w=1.25u l=1u
+XMAS BA ND VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMAD BA BA VIN VIN sg13_hv_pmos w=1u l=1u
+XMAT T1 BA VIN VIN sg13_hv_pmos w=1.6u l=1u
+XMBA BP D1 VSS VSS sg13_hv_nmos w=1u l=1u
+XMBP BP BP VIN VIN sg13_hv_pmos w=2u l=2u
+XMBB BB BP VIN VIN sg13_hv_pmos w=2.5u l=2u
+XMBE BB E1 VSS VSS sg13_hv_nmos w=1u l=1u
+XMBS BB ND VSS VSS sg13_hv_nmos w=1u l=2u
+XMBD BB BB VIN VIN sg13_hv_pmos w=1u l=1u
+XMBT T1 BB VIN VIN sg13_hv_pmos w=1.6u l=1u
+
+* PI network: 220 kohm and 11 pF put the zero below the 100 kHz crossover
+* at zero demand
 XRZ O OZ VSS rppd w=0.5u l=423u
-XCC1 OZ VSS cap_cmim w=75u l=60u
-XCC2 OZ VSS cap_cmim w=75u l=60u
-XCC3 OZ VSS cap_cmim w=75u l=60u
-* during the soft start the tail is ten times larger and XRZ is shunted by a
-* tenth, which keeps the crossover but lets the integrator slew ten times
-* faster
+XCC1 OZ VSS cap_cmim w=75u l=50u
+XCC2 OZ VSS cap_cmim w=75u l=50u
+* during the soft start the tail is five times larger and XRZ is shunted by
+* a tenth, which lets the integrator slew five times faster
 XM1TB T1B IB VIN VIN sg13_hv_pmos w=9u l=1u
 XM1TS T1 PREB T1B VIN sg13_hv_pmos w=2u l=0.45u
 XRZB O OZB VSS rppd w=0.5u l=47u
@@ -85,10 +109,14 @@ XMPRN PREB PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMOOFF O P VIN VIN sg13_hv_pmos w=1u l=0.5u
 XMOZOFF OZ P VIN VIN sg13_hv_pmos w=4u l=0.45u
 
-* gate driver: follower with a fixed bias and a 1/100 diode of the pass
-XMF VSS O G G sg13_hv_pmos w=8u l=0.45u
-XMFB G IB VIN VIN sg13_hv_pmos w=1u l=2u
-XMD G G VIN VIN sg13_hv_pmos w=8u l=0.45u
+* gate driver: follower with a fixed bias and a 1/67 diode of the pass
+* the 3 uA bias keeps the gate pole above 7 MHz at 0.1 mA, and the diode
+* keeps it ahead of the crossover at 1.5 mA (a 1/100 diode left 47 deg)
+* the follower is 12 um wide so that G still reaches 1.05 V with 45 uA in
+* the diode (3 mA at the slow corner); wider raises the loop gain at 1.5 mA
+XMF VSS O G G sg13_hv_pmos w=12u l=0.45u ng=2
+XMFB G IB VIN VIN sg13_hv_pmos w=6u l=1u
+XMD G G VIN VIN sg13_hv_pmos w=12u l=0.45u
 XMGOFF G P VIN VIN sg13_hv_pmos w=2u l=0.45u
 XCWG G VSS cparasitic c=50f
 
@@ -103,14 +131,29 @@ XM2A D2 X40 T2 T2 sg13_hv_pmos w=4u l=1u
 XM2B E2 VOUT T2 T2 sg13_hv_pmos w=4u l=1u
 XM2C D2 D2 VSS VSS sg13_hv_nmos w=2u l=2u
 XM2D E2 E2 VSS VSS sg13_hv_nmos w=2u l=2u
+* keep the sink at four times its diode: at twice, CG idles in conduction
+* at the fast corner and the clamp carries mA at zero demand
 XM2E CG D2 VSS VSS sg13_hv_nmos w=8u l=2u
 XM2F F2 E2 VSS VSS sg13_hv_nmos w=4u l=2u
 XM2G F2 F2 VIN VIN sg13_hv_pmos w=4u l=2u
 XM2H CG F2 VIN VIN sg13_hv_pmos w=8u l=2u
 XM2OFF CG QB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* CG idles one threshold below VOUT rather than at VSS, which halves the
-* swing the clamp driver needs before the clamp conducts
-XM2K VOUT VOUT CG CG sg13_hv_nmos w=1u l=1u
+* hold the clamp off until the string carries current, since the string
+* nodes float above VOUT at enable and the clamp then fights the pass
+XM2PRE CG PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* clamp gate idle level
+* CG idles within 0.3 V above VOUT instead of one threshold below it, which
+* shortens the swing before the clamp conducts. NK is two unit clamp diodes
+* on VOUT at 70 nA and the follower XM2K is nine times weaker and carries
+* 1.3 uA, so the clamp leaks only a few nA at every corner. The idle sink
+* comes from VIN, so VOUT sees only the 70 nA of NK.
+XMKB NK IB VIN VIN sg13_hv_pmos w=0.5u l=4u
+XMK1 NK NK NK1 NK1 sg13_hv_nmos w=1u l=0.45u
+XMK2 NK1 NK1 VOUT VOUT sg13_hv_nmos w=1u l=0.45u
+XMKOFF NK QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMKPRE NK PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
+XM2K VIN NK CG CG sg13_hv_nmos w=0.5u l=2u
 * while the clamp conducts, OZ is lifted by about 20 uA, so the integrator
 * follows a release instead of leaving the clamp to carry the pass current
 XM2NI CGB CG VOUT VOUT sg13_hv_nmos w=1u l=0.5u
@@ -127,16 +170,18 @@ XM3C D3 D3 VSS VSS sg13_hv_nmos w=2u l=2u
 XM3D O3 D3 VSS VSS sg13_hv_nmos w=2u l=2u
 XM3E OZ O3 VSS VSS sg13_hv_nmos w=1u l=1u
 XM3OFF O3 QB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* the sag detector waits until the soft start is over, since it would
-* overdrive OZ while VTOP lags the ramp
+* the sag detector waits for the end of PRE, since it would overdrive OZ
+* while VTOP lags the start of the ramp
 XM3PRE O3 PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * start of the integrator: OZ is parked at VIN while disabled and pulled down
 * during the soft start, never below a three-diode replica of pass diode,
 * follower and pull-down, so the pass starts near its zero-demand current
 XMPA PRA Q VIN VIN sg13_hv_pmos w=1u l=0.5u
-XMPB PRE SS PRA VIN sg13_hv_pmos w=1u l=0.5u
-XMPC PRE SS VSS VSS sg13_hv_nmos w=0.3u l=2u
+* PRE ends when SS passes about 0.7 V, before S has finished its ramp, so
+* the loop itself follows the end of the ramp
+XMPB PRE SS PRA VIN sg13_hv_pmos w=0.5u l=2u
+XMPC PRE SS VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMPQ PRE Q VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMR1 R1 R1 VIN VIN sg13_hv_pmos w=2u l=0.45u
 XMR2 R2 R2 R1 R1 sg13_hv_pmos w=2u l=0.45u

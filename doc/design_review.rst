@@ -265,12 +265,15 @@ drivers and an ideal limiter.
    * - R5
      - The soft start and the precharge charge the reservoir and flying capacitors
        through VOUT, so at zero load VOUT reaches 1.16 to 1.27 V before regulation and
-       decays over hundreds of microseconds (second review, case 1).
-     - medium
-     - Holding phase 2 through the soft start lowers it. A VOUT shunt before READY is
-       not built.
-     - none yet
-     - no (pending ``startup_zero_load``)
+       decays over hundreds of microseconds (second review, case 1). Every later refill
+       of a VTOP sag lands in VOUT the same way: in ``idle`` at tt with the second
+       limiter, VOUT rose from 0.83 V to over 1.0 V after the precharge dip, and no fire
+       fell in the window.
+     - high
+     - Holding phase 2 through the soft start lowers it. A VOUT shunt from EN until
+       regulation starts, and a zero-load ``startup`` run, are not built.
+     - ``iq_zero_load`` (no figure yet)
+     - no (pending ``startup_zero_load``, ``iq_zero_load``)
    * - R6
      - With presets the benches spend about 0.4 us before READY; the load switched in at
        READY is a step inside the ripple window, and a loadstep window that holds the

@@ -26,7 +26,13 @@ capacitor's plates, so no thin-oxide device sees more than about half the input.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic simulation (no layout is extracted yet) from `signoff run`
+at the corners of the specification (tt: 2.2 V, 27 C; slow: ss, 2.1 V, -40 C; fast: ff,
+2.3 V, 105 C). Worst is the value at the corner named under Where. A row that is not met
+stands in `signoff/pending` with its reason.
+
+<!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
+<!-- end of results -->
 
 ## Getting started
 
@@ -60,4 +66,12 @@ Two commands do all set-up on a fresh machine:
 
 ## Simulation cost
 
-SIM_COST
+A whole-converter run costs about 11 to 13 CPU-minutes a simulated microsecond: `regulate`
+at tt (3 us) took 38 CPU-minutes and a 0.7 us `idle` run 8 CPU-minutes, each in one ngspice
+thread on this machine while other runs shared its 8 cores. About two thirds of the devices
+are the logic's standard cells, and every PSP device is evaluated at every time point, so
+the cost hardly depends on how much of the logic is clocked.
+
+`.ci/run` therefore takes about two hours on 8 cores, four times the 30 minutes aimed at.
+The converter benches run at three corners, and the longest single run, `startup` (4.8 us),
+sets the end. CI_WALL_TIME

@@ -207,6 +207,26 @@ Findings of the project
        against; the alternative is a cell set without floating stack nodes.
      - ``stress_regulate``, ``stress_loadstep``, ``stress_startup``
      - yes (missed, pending)
+   * - P12
+     - The limiter's sense tap sits VLIM below VTOP only while that is above ground. At
+       enable into the 1 mA load, VTOP and VOUT both start at 0 V, the tap rests on
+       ground beside VOUT, and the amplifier sees no error, so VTOP never rises and the
+       converter never starts.
+     - high
+     - Not fixed in this cut. Both amplifier inputs need a level shift, or a start-up
+       path must turn the pass on while VTOP - VOUT is far below VLIM.
+     - ``startup``
+     - yes (no figure, pending)
+   * - P13
+     - At the slow corner the converter runs stop with "timestep too small" when the
+       StrongARM resolves from near balance (``regulate`` at 504 ns, ``loadstep`` at
+       1.45 us), and so did one ``comp_cal`` sample at fast. Trapezoidal integration
+       passed the point where Gear stopped.
+     - medium
+     - Not settled in this cut; the integration method of the converter benches is
+       for the next issue.
+     - ``regulate``, ``loadstep``, ``comp_cal`` at slow and fast
+     - yes (no figure at slow, pending)
 
 Review of the changed plan
 --------------------------

@@ -32,7 +32,68 @@ at the corners of the specification (tt: 2.2 V, 27 C; slow: ss, 2.1 V, -40 C; fa
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
+From `.ci/run` on a clean clone of commit 55efd23 on 22 to 23 December 2026. Later commits change only documents, the scripts that write them and the reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Main function at typical: output mean within 20 mV of 0.9 V at 1 mA | at least 0.88, at most 0.92 | 0.89446 | V | tt | 0.89446 | 0.89446 | met on the schematic |
+| Output voltage averaged over the ripple, within 20 mV of 0.9 V at 1 mA (main function at every corner) | at least 0.88, at most 0.92 |  | V |  |  |  | not measured |
+| Output ripple, peak to peak, at 1 mA | at most 50 |  | mV |  |  |  | not measured |
+| Efficiency at 0.9 V and 1 mA, all input current counted | at least 60 |  | % |  |  |  | not measured |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device while regulating at 1 mA | at most 1.3 |  | V |  |  |  | not measured |
+| Undershoot below the pre-step minimum, 0.1 to 1 mA load step with a 10 ns edge | at most 60 |  | mV |  |  |  | not measured |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the load step | at most 1.3 |  | V |  |  |  | not measured |
+| From enable to calibration done and output within 2% of 0.9 V, at 1 mA | at most 2 |  | us |  |  |  | not measured |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device from enable through start-up, disable and restart | at most 1.3 |  | V |  |  |  | not measured |
+| Input current at zero load, regulating | at most 40 |  | uA |  |  |  | not measured |
+| Comparator offset after calibration, referred to its input, every sample of a fixed-seed mismatch run | at most 2 |  | mV |  |  |  | not measured |
+| Comparator offset before calibration (reported, no limit) | no limit |  | mV |  |  |  | not measured (stretch) |
+| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 49.943 | deg | tt | 49.943 | 56.874 | met on the schematic |
+| The self-biased reference leaves its zero-current state from an all-zero start (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model mean output error against the transistors' at the same corner | at most 5 |  | mV |  |  |  | not measured |
+| Self-checking bench of the control logic around its reference model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Checks made by the self-checking bench | at least 1 | 1.4458e+05 |  | tt | 1.4458e+05 | 1.4458e+05 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs checked by the reset test | at least 1 | 6435 |  | tt | 6435 | 6435 | met |
+| Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow corner, 5% derate | at least 0 | 0.256 | ns | tt | 0.256 | 0.256 | met |
+| Worst hold slack at the slow corner, 5% derate | at least 0 | 0.372 | ns | tt | 0.372 | 0.372 | met |
+| Worst setup slack at the fast corner, 5% derate | at least 0 | 1.295 | ns | tt | 1.295 | 1.295 | met |
+| Worst hold slack at the fast corner, 5% derate | at least 0 | 0.152 | ns | tt | 0.152 | 0.152 | met |
+| Efficiency at typical and 2.2 V (stretch) | at least 75 | 68.496 | % | tt | 68.496 | 68.496 | missed on the schematic (stretch) |
+| Regulation at 0.6 V in 1/3 mode at 1 mA (stretch) | at least 0.58, at most 0.62 |  | V |  |  |  | not measured (stretch) |
+| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.2094 | MHz | fast | 2.2094 | 3.5099 | met on the schematic |
+| Largest VTOP - VOUT while enabled, soft start and demand steps included | at most 1.21 | 1.2535 | V | fast | 1.1885 | 1.2535 | missed on the schematic |
+| Largest sag of VTOP - VOUT for demand steps of 0 to 3 mA and 0.05 to 0.5 mA | at most 0.1 | 0.31133 | V | tt | 0.26696 | 0.31133 | missed on the schematic |
+| Pass current slew on a rising demand | at least 20 | 293.9 | uA/ns | fast | 293.9 | 448.33 | met on the schematic |
+| Pass current slew on a falling demand | at least 20 | 40.618 | uA/ns | slow | 40.618 | 81.305 | met on the schematic |
+| Largest threshold change for one trim step (architecture: at most 2 mV, binding at fast) | at most 2 | 1.6969 | mV | fast | 0.85313 | 1.6969 | met on the schematic |
+| Smallest threshold change for one trim step; negative would be a non-monotonic trim | at least 0 | 0.57188 | mV | slow | 0.57188 | 0.9 | met on the schematic |
+| Threshold shift from code 32 to code 0 (architecture: at least 20 mV, binding at slow) | at least 20 | 22.969 | mV | slow | 22.969 | 48.281 | met on the schematic |
+| Threshold shift from code 32 to code 63 (architecture: at least 20 mV the other way) | at most -20 | -21.094 | mV | slow | -46.031 | -21.094 | met on the schematic |
+| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 2.8377 | ns | slow | 1.7238 | 2.8377 | met on the schematic |
 <!-- end of results -->
+
+Rows with a missing corner show no worst value in the table above. The converter benches
+printed these figures in the same run (bench post logs, schematic):
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| `regulate.vout_avg_v` (V) | 0.894 | no figure (1) | 0.894 | 0.880 to 0.920 |
+| `regulate.ripple_mv` (mV) | 28.8 | no figure (1) | 26.1 | 50 |
+| `regulate.eff_pct` (%) | 68.5 | no figure (1) | 63.8 | 60 |
+| `regulate.vstress_max_v` (V) | 1.389 | no figure (1) | 1.401 | 1.3 |
+| `loadstep.undershoot_mv` (mV) | 62.9 | no figure (1) | 60.4 | 60 |
+| `loadstep.vstress_max_v` (V) | 1.389 | no figure (1) | 1.411 | 1.3 |
+| `startup.t_ready_us` (us) | no figure (2) | no figure (2) | no figure (2) | 2 |
+| `idle.iin_ua` (uA) | no figure (3) | | | 40 |
+| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 1.11 | 0.61 | 1.11 (11 of 12 samples) (1) | 2 |
+| `comp_cal.offset_before_abs_mv`, worst sample (mV) | 6.87 | 5.37 | 6.87 | none |
+
+(1) ngspice stopped with "timestep too small" while the comparator resolved from near
+balance (design review P13). (2) The limiter cannot raise VTOP while the 1 mA load holds
+VOUT at 0 V (P12). (3) At zero load VOUT is pushed above the set point and no fire falls in
+the window (R5).
 
 ## Getting started
 
@@ -72,6 +133,7 @@ thread on this machine while other runs shared its 8 cores. About two thirds of 
 are the logic's standard cells, and every PSP device is evaluated at every time point, so
 the cost hardly depends on how much of the logic is clocked.
 
-`.ci/run` therefore takes about two hours on 8 cores, four times the 30 minutes aimed at.
+`.ci/run` therefore takes about an hour and a half on 8 cores, three times the 30 minutes
+aimed at.
 The converter benches run at three corners, and the longest single run, `startup` (4.8 us),
-sets the end. CI_WALL_TIME
+sets the end. The run that wrote the results above took 5640 s (94 minutes).

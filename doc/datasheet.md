@@ -55,6 +55,8 @@ The picture is written by `scripts/plot_run.py` from the raw file of that run.
 
 ## Limitations
 
+- The converter does not start into its full load. With VOUT held at 0 V by the load,
+  the limiter sees no error and VTOP stays at ground.
 - The thin-oxide stress limit of 1.3 V is exceeded by the standard cells' floating stack
   nodes, which rise about a quarter of VCTL above it.
 - At zero load the limiter refills its reservoir through VOUT after a sag, so VOUT rises

@@ -152,10 +152,12 @@ Findings of the project
        and ``regulate`` at tt settled at 0.33 V.
      - high
      - Second cut: a class-AB error amplifier, a 3 uA gate follower, a halved
-       integrator and a faster soft start. Crossover 2.2 to 3.5 MHz at 0.1 mA, margin
-       at least 50 deg, soft start 330 to 520 ns. Still missed: the 0 to 3 mA sag is
-       0.27 to 0.31 V (0.1 V wanted), the release peak reaches 1.24 to 1.25 V
-       (1.21 V wanted), and the limiter draws 15 to 23 uA against 6 uA budgeted.
+       integrator and a faster soft start. In the CI run of commit 55efd23
+       (schematic): crossover 2.2 to 3.5 MHz at 0.1 mA, margin at least 49.9 deg; the
+       0 to 3 mA sag is 0.27 to 0.31 V (0.1 V wanted) and the release peak reaches
+       1.25 V (1.21 V wanted). In ``signoff sim`` runs of ``limiter_tran`` the soft
+       start took 330 to 520 ns and the limiter drew 15 to 23 uA against 6 uA
+       budgeted.
      - ``limiter_tran``, ``limiter_ac``, ``regulate``, ``stress_startup``
      - yes; the limiter's own rows are not written yet
    * - P7
@@ -199,7 +201,8 @@ Findings of the project
      - The kit's standard cells leave the middle node of a series stack floating when
        both devices are off, and the gate edge that turns the outer device off kicks it
        about a quarter of the swing past the rail. In ``loadstep`` at tt the PMOS stack
-       node of a NOR2B cell in the logic reached 1.38 V with VCTL at 1.08 V, so its
+       node of a NOR2B cell in the logic reached 1.38 V with VCTL at 1.08 V
+       (``signoff sim``, schematic, first limiter), so its
        inner device saw 1.38 V across drain and source.
      - high
      - Not fixed in this cut. The stress figure then sets VCTL to about 1.0 V at most at

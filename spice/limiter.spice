@@ -42,8 +42,9 @@ XMVI DV O0 S S sg13_hv_nmos w=8u l=1u
 * 1.2 Mohm, 0.5 uA at VREF
 XR1 S VSS VSS rppd w=0.5u l=2308u
 
-* reference current to a 1:4 sink with low compliance, so the string works
-* down to VOUT = 0 during start-up
+* reference current to a 1:4 sink with low compliance, so the string keeps
+* its current down to XS = 0; note that with VTOP below VLIM the sink then
+* saturates, XS rests on ground beside VOUT and the loop sees no error
 * the sink keeps l = 2 um: shorter cuts the phase margin at 1.5 mA, longer
 * delays the string current at enable
 XMPD DV DV VIN VIN sg13_hv_pmos w=1u l=2u
@@ -51,7 +52,8 @@ XMPM ND DV VIN VIN sg13_hv_pmos w=1u l=2u
 XMND ND ND VSS VSS sg13_hv_nmos w=2u l=2u
 XMNS X40 ND VSS VSS sg13_hv_nmos w=8u l=2u
 
-* sense string at 2 uA: VLIM = 23/12 VREF from VTOP to XS, taps 40 mV
+* sense string at 2 uA: VLIM = 4 x 1079/2308 VREF = 1.87 VREF (1.12 V) from
+* VTOP to XS, short of the plan's 23/12 VREF, taps 40 mV
 * either side of XS for the sag and clamp detectors
 * the string sits over a well tied to VTOP, so its own capacitance makes XS
 * follow VTOP instead of lagging it

@@ -127,9 +127,10 @@ Two commands do all set-up on a fresh machine:
 
 ## Simulation cost
 
-A whole-converter run costs about 11 to 13 CPU-minutes a simulated microsecond: `regulate`
-at tt (3 us) took 38 CPU-minutes and a 0.7 us `idle` run 8 CPU-minutes, each in one ngspice
-thread on this machine while other runs shared its 8 cores. About two thirds of the devices
+A whole-converter run costs about 11 to 13 CPU-minutes a simulated microsecond:
+`signoff sim` of `regulate` at tt (3 us, schematic, circuits of commit 55efd23) took 38
+CPU-minutes, and a copy of the `idle` deck cut to 0.7 us took 8 CPU-minutes, each in one
+ngspice thread on this machine while other runs shared its 8 cores. About two thirds of the devices
 are the logic's standard cells, and every PSP device is evaluated at every time point, so
 the cost hardly depends on how much of the logic is clocked.
 

@@ -47,7 +47,8 @@ regulation starts. When EN falls, every unit returns to phase 2 and VTOP is tied
 ## Electrical characteristics
 
 The figures are in the results table of the README, which is written from the last
-`signoff run` and names it. The curves below come from the `regulate` bench at tt.
+`signoff run` and names it. The curves below come from the `regulate` bench at tt, a
+schematic simulation run with `signoff sim` on the circuits of commit 55efd23.
 
 ![VOUT, VTOP and READY in the regulate bench at tt](img/regulate_tt.png)
 

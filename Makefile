@@ -9,6 +9,7 @@ all: ctrl
 
 include rtl/rtl.mk
 include flow/flow.mk
+include layout/layout.mk
 
 # Python packages the measurements and tests import
 setup:
@@ -34,6 +35,53 @@ all: build/whetcap_save.spice
 # zero-load current of the short decomposition checked against a 40 us run (about
 # 200 CPU-minutes); the result is recorded in doc/records/idle_check.md
 idle-check: setup all
-	signoff sim long/whetcap_long.toml idle_long --corner tt | tee build/idle_long.txt
-	signoff sim signoff/whetcap.toml idle --corner tt | tee build/idle_short.txt
+	mkdir -p doc/records
+	signoff sim long/whetcap_long.toml idle_long --corner tt --out build/idle_long | tee build/idle_long.txt
+	signoff sim signoff/whetcap.toml idle --corner tt --out build/idle_short | tee build/idle_short.txt
 	$(PYTHON) scripts/idle_check.py build/idle_short.txt build/idle_long.txt > doc/records/idle_check.md
+
+# runs outside CI, each written to doc/records/ by scripts/record_runs.py; JOBS sets
+# how many run at once
+JOBS ?= 2
+RECORD := $(PYTHON) scripts/record_runs.py --jobs $(JOBS)
+LONG := long/whetcap_long.toml
+CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+BLOCK_BENCHES := bias_startup vctl_load limiter_tran shunt_tran comp_trim regulate
+STEP_TIMES := 1.802u 1.80513u 1.80825u 1.81138u 1.902u 1.90513u 1.90825u 1.91138u
+
+.PHONY: idle-check crossings slow-hot loadstep-sweep startup-scrambled loss-breakdown
+
+# the top netlist with ammeters, for the loss breakdown
+build/whetcap_metered.spice: spice/whetcap.spice scripts/meter_netlist.py
+	$(PYTHON) scripts/meter_netlist.py spice/whetcap.spice > $@.tmp && mv $@.tmp $@
+
+all: build/whetcap_metered.spice
+
+loss-breakdown: setup all
+	mkdir -p doc/records
+	signoff sim $(LONG) loss --corner tt --out build/loss | tee build/loss.txt
+	$(PYTHON) -m meas.loss --folder build/loss/spec/loss/tt --markdown doc/records/loss_breakdown.md \
+	    --run "make loss-breakdown (signoff sim of the loss bench at tt, schematic) at commit $$(git describe --always --dirty)"
+
+# the largest load held at 0.88 V at the weakest switches: 1.3 mA is 677 ohm at 0.88 V
+slow-hot: setup all
+	mkdir -p doc/records
+	$(RECORD) --title "Output capability at slow transistors and 105 C" --output doc/records/slow_hot.md \
+	    $(LONG):regulate:slow_hot $(LONG):regulate:slow_hot:rload=677 $(LONG):regulate:slow:rload=677
+
+loadstep-sweep: setup all
+	mkdir -p doc/records
+	$(RECORD) --title "Load step instant" --output doc/records/loadstep_sweep.md \
+	    --note "Steps at four phases of the clock (0, 3.1, 6.3 and 9.4 ns after a rising edge) at two instants 100 ns apart, so at two round-robin positions; the CI bench runs the worst." \
+	    $(foreach t,$(STEP_TIMES),$(LONG):loadstep:tt:tstep=$(t))
+
+startup-scrambled: setup all
+	mkdir -p doc/records
+	$(RECORD) --title "Start-up from scrambled flip-flop states" --output doc/records/startup_scrambled.md \
+	    $(LONG):startup_scrambled:tt
+
+# flip-flop and clock-gate latch states for the scrambled start
+build/scrambled_ic.spice: build/ctrl.spice scripts/scramble_ic.py
+	$(PYTHON) scripts/scramble_ic.py build/ctrl.spice > $@.tmp && mv $@.tmp $@
+
+all: build/scrambled_ic.spice

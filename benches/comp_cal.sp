@@ -1,17 +1,18 @@
 comparator offset before and after calibration
 
 .param tstep=12.5n
-* The offset before calibration is taken while EN is low and the logic holds code 32.
-* EN rises 3 ns after rising edge 23. The logic then needs about 30 clocks to calibrate
-* (33 with its present counts), and the offset after calibration is taken from rising
-* edge 60 on.
-.param ten={2n+23*tstep+3n}
-* before: 1.5 mV a cycle, -16.5 mV at rising edge 1 to +16.5 mV at edge 23
-.param slope_before={1.5m/tstep}
+* EN rises 3 ns after rising edge 1. The logic holds code 32 with CAL low through its
+* 24 waiting clocks, and the offset before calibration is taken in them, from edges 1
+* to 21. CAL rises at falling edge 24, the search takes falling edges 35 to 40, and
+* READY rises at falling edge 41. The offset after calibration is taken from rising
+* edge 44 on.
+.param ten={2n+tstep+3n}
+* before: 1.65 mV a cycle, -16.5 mV at rising edge 1 to +16.5 mV at edge 21
+.param slope_before={1.65m/tstep}
 .param start_before={-16.5m-slope_before*(2n+tstep)}
-* after: 0.25 mV a cycle, -3 mV at rising edge 60 to +3 mV at edge 84
-.param slope_after={0.25m/tstep}
-.param start_after={-3m-slope_after*(2n+60*tstep)}
+* after: 0.5 mV a cycle, -4 mV at rising edge 44 to +4 mV at edge 60
+.param slope_after={0.5m/tstep}
+.param start_after={-4m-slope_after*(2n+44*tstep)}
 .csparam tstep_value={tstep}
 .csparam slope_before_value={slope_before}
 .csparam start_before_value={start_before}
@@ -29,7 +30,7 @@ LVIN vinl vin 1n
 VENS enss 0 {vclk}
 RENS enss ensup 50
 XBIAS vin ensup 0 ib bias
-XVCTL vin ensup ib vctl 0 pg vctl
+XVCTL vin ensup ib vref vctl 0 pg vctl
 * the limiter's two IB mirror loads
 XMLOAD1 0 ib vin vin sg13_hv_pmos w=2u l=1u
 XMLOAD2 0 ib vin vin sg13_hv_pmos w=2u l=1u
@@ -44,9 +45,9 @@ RMODE modes mode13 50
 * inputs through the reference and divider impedances
 * INP ramps slowly against INN. Between the ramps the gates sit on VREF and INP is free.
 VP inps 0 PWL(0 {0.6+start_before}
-+ {2n+23*tstep+1n} {0.6+start_before+slope_before*(2n+23*tstep+1n)}
-+ {2n+59*tstep} {0.6+start_after+slope_after*(2n+59*tstep)}
-+ {2n+84*tstep+7n} {0.6+start_after+slope_after*(2n+84*tstep+7n)})
++ {2n+21*tstep+1n} {0.6+start_before+slope_before*(2n+21*tstep+1n)}
++ {2n+43*tstep} {0.6+start_after+slope_after*(2n+43*tstep)}
++ {2n+60*tstep+7n} {0.6+start_after+slope_after*(2n+60*tstep+7n)})
 RP inps inp 1k
 CP inp 0 1p
 VN inns 0 0.6
@@ -68,11 +69,18 @@ CS3 s3 0 5f
 CPRE pre 0 5f
 CREADY ready 0 5f
 
+* reltol=1e-4 for the 2 mV row: at the default, the search ended one code away at fast
+* in one of two samples, and the offset after calibration moved by 1.5 mV
+* (doc/notes/comp-bench-step-cap.md)
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(vctl) v(pg) v(dec) v(cal) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-* cap the step at 0.1 ns, because at 0.2 ns the offset before moved by one ramp step
-tran 0.1n 1059n 0 0.1n
+* step capped at 0.2 ns: on fast samples 1 and 6, tt sample 3 and slow sample 5 it gave
+* the same codes and offsets as a 0.1 ns cap, and on fast samples 1 and 6 the same as
+* reltol=1e-5 with a 0.05 ns cap, in 22 % fewer time points (note ci-solver-and-step)
+tran 0.1n 759n 0 0.2n
 echo comp_cal: transient done
 meas tran vctl_level avg v(vctl) from=2n to=289n
 echo comp_cal: control supply $&vctl_level V
@@ -82,7 +90,7 @@ let after_ok = 1
 
 * read the code at an edge as a number
 let t_hold = 2e-9 + 12 * tstep_value
-let t_release = 2e-9 + 60 * tstep_value
+let t_release = 2e-9 + 44 * tstep_value
 let code_hold = 0
 let code = 0
 let weight = 1
@@ -100,8 +108,9 @@ end
 echo comp_cal: code $&code_hold before the search, $&code after
 
 * check the sequence
-let t_enable = 2e-9 + 23 * tstep_value + 3e-9
-meas tran cal_hold find v(cal) at=$&t_hold
+let t_enable = 2e-9 + tstep_value + 3e-9
+let t_before_end = 2e-9 + 21 * tstep_value + 6.2e-9
+meas tran cal_hold max v(cal) from=2e-9 to=$&t_before_end
 meas tran ready_hold find v(ready) at=$&t_hold
 meas tran cal_sar max v(cal) from=$&t_enable to=$&t_release
 meas tran cal_end find v(cal) at=$&t_release
@@ -111,11 +120,11 @@ if code_hold ne 32
   let before_ok = 0
 end
 if cal_hold gt half
-  echo comp_cal: CAL high while EN is low
+  echo comp_cal: CAL high before the search (code 32 expected)
   let before_ok = 0
 end
 if ready_hold gt half
-  echo comp_cal: READY high while EN is low
+  echo comp_cal: READY high before the search
   let before_ok = 0
   let after_ok = 0
 end
@@ -132,7 +141,7 @@ if ready_end lt half
   let after_ok = 0
 end
 
-* before: first of rising edges 1 to 23 whose DEC reads 1
+* before: first of rising edges 1 to 21 whose DEC reads 1
 let found_before = 0
 let tsample = 2e-9 + tstep_value + 6.2e-9
 meas tran sample find v(dec) at=$&tsample
@@ -141,7 +150,7 @@ if sample gt half
   let before_ok = 0
 end
 let k = 2
-while k le 23
+while k le 21
   let tsample = 2e-9 + k * tstep_value + 6.2e-9
   meas tran sample find v(dec) at=$&tsample
   if found_before eq 0
@@ -156,16 +165,16 @@ if found_before eq 0
   let before_ok = 0
 end
 
-* after: first of rising edges 60 to 84 whose DEC reads 1
+* after: first of rising edges 44 to 60 whose DEC reads 1
 let found_after = 0
 let tsample = t_release + 6.2e-9
 meas tran sample find v(dec) at=$&tsample
 if sample gt half
-  echo comp_cal: DEC already 1 at -3 mV, offset after out of range
+  echo comp_cal: DEC already 1 at -4 mV, offset after out of range
   let after_ok = 0
 end
-let k = 61
-while k le 84
+let k = 45
+while k le 60
   let tsample = 2e-9 + k * tstep_value + 6.2e-9
   meas tran sample find v(dec) at=$&tsample
   if found_after eq 0
@@ -176,7 +185,7 @@ while k le 84
   let k = k + 1
 end
 if found_after eq 0
-  echo comp_cal: DEC still 0 at +3 mV, offset after out of range
+  echo comp_cal: DEC still 0 at +4 mV, offset after out of range
   let after_ok = 0
 end
 

@@ -1,7 +1,7 @@
 comparator trim range, step and decision time
 
-* VCTL follows the corner's VIN (1.05 V at slow, 1.25 V at fast), the worst ends of its range
-.param vctl={vdd-1.05}
+* VCTL at the ends of its window, 0.92 V at slow and 0.975 V at fast
+.param vctl={0.92+(vdd-2.1)*0.275}
 .param lo=-48m hi=48m
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 .param tstep=12.5n alt=0

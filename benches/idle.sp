@@ -9,6 +9,7 @@ Ven en_src 0 {vclk}
 .control
 set num_threads=1
 tran 1n 2.6u 0 0.2n
+rusage time
 write idle.raw
 .endc
 .end

@@ -9,6 +9,7 @@ Ven en_src 0 {vclk}
 .control
 set num_threads=1
 tran 1n 40.6u 0 0.2n
+rusage time
 write idle_long.raw
 .endc
 .end

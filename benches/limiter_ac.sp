@@ -14,7 +14,7 @@ CVREF VREF 0 1p
 
 * bias and control supply as in the converter, with 20 uA of control load
 XBIAS VIN EN 0 IB bias
-XVCTL VIN EN IB VCTL 0 PG vctl
+XVCTL VIN EN IB VREF VCTL 0 PG vctl
 RCTL VCTL 0 57.5k
 
 * VOUT held at 0.9 V by the converter: 500 pF and its regulation
@@ -22,12 +22,13 @@ VVOUT VOUT0 0 0.9
 RVOUT VOUT0 VOUT 10
 CVOUT VOUT 0 500p
 
-* limiter core with the loop opened at the amplifier input; the file is read
-* in because the core is not a cell of its own
+* limiter core with the loop opened between VTOP and its sense input, so the
+* clamp driver and sag detector stay inside the loop; the file is read in
+* because the core is not a cell of its own
 .include $ROOT/spice/limiter.spice
-XLIM VIN VOUT VTOP VREF EN IB 0 XS XA limiter_core
-LBREAK XS XA 1k
-CINJ XINJ XA 1
+XLIM VIN VOUT VTOP VREF EN IB 0 VTS limiter_core
+LBREAK VTOP VTS 1k
+CINJ XINJ VTS 1
 VINJ XINJ 0 DC 0 AC 1
 
 * power-stage demand as a DC current from VTOP to VOUT
@@ -51,15 +52,23 @@ while k < 5
   reset
   echo "limiter_ac: demand $&d A"
   ac dec 40 10 3g
-  let tloop = -v(XS)/v(XA)
+  let tloop = -v(VTOP)/v(VTS)
   let tmag = db(tloop)
   let tph = 180/pi*cph(tloop)
 
-  * preset both results, because a failed measure keeps the old value
+  * measure only where the gain crosses 0 dB, since a measure that finds
+  * nothing fails the run; in dropout (1.5 mA at the slow corner) the pass is
+  * in triode and the gain stays below 0 dB
   let fcross = -1
   let phcross = 0
-  meas ac fcross when tmag=0 fall=1
-  meas ac phcross find tph at=fcross
+  let tmag_top = vecmax(tmag)
+  let tmag_end = tmag[length(tmag) - 1]
+  if tmag_top > 0
+    if tmag_end < 0
+      meas ac fcross when tmag=0 fall=1
+      meas ac phcross find tph at=fcross
+    end
+  end
   if fcross > 0
     * wrap the unwrapped phase into -180 to 180 degrees
     let phwrap = phcross - 360*floor((phcross+180)/360)

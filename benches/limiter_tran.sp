@@ -12,7 +12,7 @@ CVREF VREF 0 1p
 
 * bias and control supply as in the converter, with 20 uA of control load
 XBIAS VIN EN 0 IB bias
-XVCTL VIN EN IB VCTL 0 PG vctl
+XVCTL VIN EN IB VREF VCTL 0 PG vctl
 RCTL VCTL 0 57.5k
 
 * VOUT held at 0.9 V by the converter: 500 pF and its regulation
@@ -57,6 +57,23 @@ let sag3 = vlim_rest - vmin3
 let sag05 = vpre05 - vmin05
 let sag_max_v = max(sag3, sag05)
 
+* sag of the level each 0.5 mA packet starts from, against the level before
+* the step; this level sets the charge a phase-1 toggle takes
+let pre_step = 0
+meas tran pre_step find vlim at=6.4995u
+let train_min = pre_step
+let n = 1
+while n < 25
+  let tn = 6.5u + n * 40n - 0.5n
+  let vn = 0
+  meas tran vn find vlim at=$&tn
+  if vn < train_min
+    let train_min = vn
+  end
+  let n = n + 1
+end
+let train_sag_mv = (pre_step - train_min) * 1e3
+
 * quiescent at zero demand, and the load on VREF
 meas tran iq_a avg i(VMLIM) from=3u to=3.5u
 meas tran ivref_a avg i(VVREF) from=3u to=3.5u
@@ -80,7 +97,7 @@ meas tran vlim_avg_v avg vlim from=5u to=5.5u
 
 * disable: VTOP tied to VOUT
 meas tran vlim_after_disable_v find vlim at=7.7u
-print t_soft_ns sag3 sag05 sag_max_v iq_limiter_ua vref_load_na ivout_zero_ua slew_up_ua_ns slew_down_ua_ns
+print t_soft_ns sag3 sag05 sag_max_v train_sag_mv iq_limiter_ua vref_load_na ivout_zero_ua slew_up_ua_ns slew_down_ua_ns
 .endc
 
 .end

@@ -12,12 +12,16 @@ Rctl vctl_src vctl 0.5
 Vrig rig_src 0 {vcontrol}
 Rrig rig_src rig 0.5
 
+* ngspice has no .noise with KLU, which the sign-off options ask for, so this deck takes
+* the Sparse 1.3 solver back
+.option sparse
+
 * preamplifier for .noise, the comparator's input pair and tail at their own sizes
 * Noiseless loads hold the drains about 0.2 V down, midway through the integration,
 * and the tail gate sits at VCTL as while CLK is high.
 XPA1 pa ga tail 0 sg13_lv_nmos w=8u l=0.5u ng=2
 XPA2 qa gb tail 0 sg13_lv_nmos w=8u l=0.5u ng=2
-XPAT tail rig 0 0 sg13_lv_nmos w=0.6u l=0.6u
+XPAT tail rig 0 0 sg13_lv_nmos w=4u l=0.6u
 RPA rig pa {rload} noisy=0
 RQA rig qa {rload} noisy=0
 Vnoise ga gcm dc 0 ac 1
@@ -25,7 +29,7 @@ Vcm gcm 0 0.6
 Vgb gb 0 0.6
 
 * latch NMOS threshold at a source about one threshold below VCTL
-XLV rig rig lsrc 0 sg13_lv_nmos w=1u l=0.18u
+XLV rig rig lsrc 0 sg13_lv_nmos w=2u l=0.18u
 Vls lsrc 0 {vcontrol-vsource}
 
 * comparator at 80 MHz with the reference and divider impedances

@@ -13,10 +13,10 @@ Sload ldsw 0 ready 0 swload
 .param vpre=0.9
 .include $ROOT/benches/preset.spice
 
-* READY rises near 0.45 us, and the mean is taken from 0.15 to 0.75 us after it
+* READY rises near 0.55 us, and the mean is taken from 0.15 to 0.75 us after it
 .control
 set num_threads=1
-tran 1n 1.25u 0 0.2n
+tran 1n 1.45u 0 0.2n
 write model_short.raw
 .endc
 .end

@@ -16,7 +16,7 @@ Vout vout_src 0 0.9
 Rout vout_src vout 0.5
 
 XBIAS vin en 0 ib bias
-XVCTL vin en ib vctl 0 pg vctl
+XVCTL vin en ib vref vctl 0 pg vctl
 XLIM vin vout vtop vref en ib 0 limiter
 
 * control load, about 30 uA at 1.17 V: comparator, drivers and logic at 1 mA

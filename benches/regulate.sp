@@ -5,8 +5,10 @@ Ven en_src 0 {vclk}
 * 900 ohm load, faded in over about 1 ns when READY rises, so that calibration
 * starts from the preset; a smooth control, since an ideal switch stalls the
 * time step when the comparator resolves slowly
+* rload is swept outside CI for the output capability
+.param rload=900
 Vsense vout ld 0
-Bload ld 0 I = v(ld) / 900 * min(1, max(0, (v(ready) - 0.3) / 0.6))
+Bload ld 0 I = v(ld) / {rload} * min(1, max(0, (v(ready) - 0.3) / 0.6))
 .save i(vsense)
 
 * reset state near the set point (benches/preset.spice); PG is held low
@@ -18,7 +20,8 @@ Bload ld 0 I = v(ld) / 900 * min(1, max(0, (v(ready) - 0.3) / 0.6))
 
 .control
 set num_threads=1
-tran 1n 3u 0 0.2n
+tran 1n 2.1u 0 0.2n
+rusage time
 write regulate.raw
 .endc
 .end

@@ -322,3 +322,218 @@ drivers and an ideal limiter.
      - Recorded in the README with the measured CI time.
      - README
      - yes
+
+Review of the first circuit and of the second revision
+------------------------------------------------------
+
+The first circuit was read as netlists, benches and waveforms, and the second revision
+of the plan was read against the specification by one reviewer given only the two
+documents. The fixes below are in the circuits and benches of this issue; figures name
+their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - 10
+     - ``regulate`` at slow stopped at 504 ns with "timestep too small" at node vin_l,
+       and other converter runs stopped the same way between 0.3 and 2.9 us.
+     - high
+     - The last accepted steps were 200 ps apart while the StrongARM's latch outputs
+       regenerated, and no retry converged (note timestep-latch-outputs). OUTP and OUTN
+       got estimated wire loads of 2 fF, and the simulation options tighten the
+       truncation error (trtol 1) so that the step control also follows the standard
+       cells' inner latches, where a later run stopped the same way. The supply network
+       is unchanged.
+     - every converter bench at tt, slow and fast
+     - yes
+   * - 11
+     - 0.5 us of ``regulate`` took 192 to 354 s, and CI 94 of the 120 minutes.
+     - low
+     - Default reltol in the converter benches (``comp_cal`` keeps 1e-4), each deck
+       prints its CPU time, and the README records CPU-minutes a simulated microsecond
+       and the CI time.
+     - README, CI log
+     - yes
+   * - 12
+     - At ss and 105 C the switches are weakest and 1.3 mA at 0.88 V is not assured.
+     - high
+     - ``limiter_capability`` holds VTOP - VOUT before each packet at 1.08 V or more,
+       also at ss and 105 C; ``make slow-hot`` runs ``regulate`` there at 900 and
+       677 ohm (1.3 mA at 0.88 V).
+     - ``limiter_capability``, doc/records/slow_hot.md
+     - capability row yes; the record is a make target
+   * - 13
+     - At tt the input current was 91 uA beyond the 2:1 bound against 55 uA planned.
+     - medium
+     - A metered copy of the top netlist (scripts/meter_netlist.py) and ``make
+       loss-breakdown`` split the input current by block.
+     - doc/records/loss_breakdown.md
+     - make target
+   * - 14
+     - VOUT dipped about 20 mV every 250 ns at tt.
+     - medium
+     - At 1 mA the units fired on 93 % of the clocks (``regulate`` at tt, commit
+       bfee537), so the rare skips are the only freedom the loop has, and each
+       double skip shows as a dip. The dips follow the limiter's sag under load, which
+       sets the packet size; see ``limiter_capability``.
+     - ``ripple``
+     - yes
+   * - 15
+     - ``ls_up`` keeps its state only in its latch.
+     - high
+     - Every converter bench prints ``ls_hold_ns``, the longest time a shifter output
+       disagrees with its noc input 3 ns after the input's edge while the upper domain
+       is up, with a row at 0 ns. At VCTL = 0.95 V the 24 fF coupling moved a latch node
+       only 0.5 V and the phase-2 shifter did not flip; the coupling is now 74 fF.
+     - ``ls_state_*`` rows
+     - yes
+   * - 16
+     - VCTL at 1.00 V with a stack-node kick of about 0.28 x VCTL reaches 1.28 V, and an
+       open-loop follower moves 25 to 50 mV with the control load.
+     - high
+     - ``vctl`` is a follower with a slow loop against VREF and 100 pF of thin-oxide
+       decoupling: 0.925 to 0.971 V in ``vctl_load`` at every corner. The logic is
+       mapped without three-high stacks (no NOR3, NAND3 and wider).
+     - ``vctl_min``, ``vctl_max``, ``vctl_phase_margin``, the stress rows
+     - yes
+   * - 17
+     - Retrim slots take regulation strobes.
+     - medium
+     - Not built in this issue (pending ``retrim``).
+     - none yet
+     - no
+   * - 18
+     - The limiter sets the load step; at the minimum crossover the reservoir sags
+       about 86 mV for 80 ns.
+     - high
+     - ``limiter_train_sag`` holds the pre-packet level on the 0.05 to 0.5 mA train to
+       25 mV. It is met at slow only (18 mV; 52 and 60 mV at tt and fast), after three
+       recorded attempts (note limiter-packet-train-sag).
+     - ``limiter_train_sag``, ``undershoot``
+     - yes (missed, pending)
+   * - 19
+     - One packet leaves the 2 % band at zero load.
+     - high
+     - The start-up shunt, switched by a comparator on FB, holds VOUT below the set
+       point until READY and releases it at 0.83 to 0.89 V (``shunt_tran``).
+       ``startup_zero_load`` holds VOUT within 0.88 to 0.95 V once reached.
+     - ``shunt_*``, ``zero_load_*`` rows
+     - yes
+   * - 20
+     - About 49 us of whole-converter simulation in CI is 50 to 60 minutes on 8 cores.
+     - low
+     - The README records the measured CI time and the CPU time of each bench.
+     - README
+     - yes
+   * - 21
+     - A failed start hid the stress row.
+     - medium
+     - Every figure of a converter bench is computed on its own (meas/post.py), so a
+       missing settling time leaves the stress and shifter figures standing.
+     - ``startup``, ``startup_zero_load``, tests/test_post.py
+     - yes
+
+Review of the changes made in the corner work
+---------------------------------------------
+
+The changes of this issue (control supply, start-up shunt, limiter sense, resized and
+drawn comparator, level-shifter coupling, cell mapping, simulation options) were listed
+with their measured figures and reviewed by one reviewer given only the specification,
+the plan and that list. The reviewer worked the cases by hand and with small ngspice
+decks of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - R11
+     - The zero-load input current adds up to at least 75 uA at tt: limiter 13, control
+       supply 17, comparator 36 (it decides on every clock whatever the load), logic 8.
+     - high
+     - Not fixed in this issue. The comparator must come back to about 10 uA (0.13 pC a
+       decision, the P and Q wiring alone costs 5 uA), the control supply's bleed to
+       about 2 uA and the limiter to 8 uA.
+     - ``iq_zero_load``
+     - yes (missed, pending)
+   * - R12
+     - Offset after calibration at fast: a 2.4 mV step leaves up to 1.2 mV, and the
+       evaluation kick on the 100 kohm divider tap exists only in regulation, so
+       calibration cannot cancel it; 3 to 4 mV remain.
+     - high
+     - Not fixed in this issue. Give the other input the same source network as the
+       divider tap, bring the fast step to 1.6 mV or less, and round the search to the
+       nearest code.
+     - ``offset_after_cal`` (both configurations)
+     - yes (missed, pending)
+   * - R13
+     - The round-robin order would keep all units in step if every unit started in
+       phase 2, and the zero-load start reached 0.99 V.
+     - medium
+     - The premise does not hold: the release toggles units 1 and 3 only, so 0 and 2
+       sit in phase 1 and 1 and 3 in phase 2 from then on (``logic_tb`` checks the
+       order). The 0.99 V came from the limiter refilling its reservoir into VOUT after
+       the precharge, once the shunt had let go at READY (``startup_zero_load`` at tt).
+       Ten settling clocks now follow the precharge, so the refill lands while the
+       shunt is active.
+     - ``zero_load_band_high``
+     - yes
+   * - R14
+     - VCTL's bench load (48 uA) is lighter than the converter's at 1 mA (81 to 88 uA
+       with the drawn comparator), and the follower drops 13 to 18 mV more.
+     - medium
+     - Not fixed; the converter benches print VCTL's range. In ``regulate`` at tt and
+       ``startup`` at slow it stayed within 0.938 to 0.980 V after PG.
+     - pending ``vctl_window_converter``
+     - partly
+   * - R15
+     - trtol 1 costs about 1.5 times the CPU of the default, so the longest converter
+       run is 55 to 83 CPU-minutes and CI exceeds the plan's 60 minutes.
+     - low
+     - Kept, because at the default the converter stopped with "timestep too small" as a
+       flip-flop switched (``startup`` at tt, 522 ns; ``startup_zero_load`` at tt,
+       378 ns); the CPU time of every run is printed by CI.
+     - CI log, README
+     - yes
+   * - R16
+     - The typical stress, 1.26 V, leaves 12 to 13 mV once VLIM at slow or VCTL at its
+       top is scaled in.
+     - medium
+     - The stress rows run at every corner and name the worst device; at slow the worst
+       is a flip-flop's reset stack at disable (1.347 V, pending).
+     - the stress rows
+     - yes
+
+Changes for the CI budget (findings 11 and 20, R15)
+---------------------------------------------------
+
+The first CI run with the drawn comparator did not finish within the 120 minutes that a
+landing has (note ci-over-time). The changes below touch the simulation views and the
+benches' windows, not the blocks, ports or budgets of the plan, so no fresh reviewer was
+asked; each was measured before the CI run of commit 14003e2, which took 100 minutes.
+
+- R15 is answered in a different way: the logic's cells are extracted from the kit's own
+  layout with their wiring capacitance (layout/stdcells.tcl), and the converter benches
+  run at the default trtol again, at about half the time points (note
+  timestep-latch-outputs). No converter bench stopped in that CI run.
+- ``regulate`` is judged over 1 us, 0.5 us after READY; ``startup`` disables at 1.6 us
+  and restarts at 2.4 us; ``startup_zero_load`` keeps its 1 us disable, from 1.71 us.
+- ``comp_cal`` reads the offset before calibration in the logic's 24 waiting clocks, and
+  the offset after calibration from three clocks after READY, which the ten settling
+  clocks had moved past its old reading edge.
+- With the extracted cells the worst stress at slow moved from a NOR2 to the logic's
+  sequence clock gate (1.403 V at about 140 ns, before READY) and an XNOR2 (1.333 V at
+  548 ns); both are two-high stacks inside kit cells, so keeping three-high stacks out
+  of the mapping is not enough, and the stress rows stay open.

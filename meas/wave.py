@@ -201,3 +201,65 @@ def idle_current(t, iin, vout, fires, period, start, stop, guard):
     current = baseline + float(np.mean(extra)) * rate
     return current, {"baseline_a": baseline, "fire_charge_c": float(np.mean(extra)),
                      "fire_rate_hz": rate, "step_v": step, "slope_v_per_s": slope}
+
+
+def band_after_reach(t, vout, ready, t_enable, t_stop, level, low):
+    """Output band of one enable interval, once regulation has taken the output over.
+
+    The output counts from the first time after READY rises that it reaches low; the
+    shunt holds it below low until then. Returns (reach time from enable, minimum,
+    maximum over [reach, t_stop]); raises if READY never rises or the output never
+    reaches low within the interval.
+    """
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    rises = crossings(t, ready, level, rising=True)
+    rises = rises[(rises >= t_enable) & (rises <= t_stop)]
+    if len(rises) == 0:
+        raise MeasureError(f"READY does not rise between {t_enable * 1e6:.3f} and {t_stop * 1e6:.3f} us")
+    after = (t >= rises[0]) & (t <= t_stop)
+    reached = np.nonzero(after & (vout >= low))[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the output does not reach {low} V after READY")
+    first = reached[0]
+    if first > 0 and vout[first - 1] < low and t[first - 1] >= rises[0]:
+        reach = float(np.interp(low, [vout[first - 1], vout[first]], [t[first - 1], t[first]]))
+    else:
+        reach = float(t[first])
+    if not t_stop > reach:
+        raise MeasureError("the output reaches the band only at the end of the interval")
+    _, window = _window(t, vout, reach, t_stop)
+    # the first point is the crossing itself, at exactly low
+    return reach - t_enable, float(window.min()), float(window.max())
+
+
+def disagreement(t, expected, actual, valid, allowance):
+    """Longest stretch in which a logic output disagrees with its input.
+
+    expected and actual are boolean arrays of the input's and output's states, valid
+    marks the times at which the output's domain is up. A stretch counts only past the
+    allowance after the input's last edge, so the shifter's own delay is not an error.
+    Returns the longest such stretch in seconds, 0 if there is none.
+    """
+    t = np.asarray(t, dtype=float)
+    expected = np.asarray(expected, dtype=bool)
+    actual = np.asarray(actual, dtype=bool)
+    valid = np.asarray(valid, dtype=bool)
+    if not (t.shape == expected.shape == actual.shape == valid.shape):
+        raise MeasureError("time and states differ in shape")
+    edges = t[1:][expected[1:] != expected[:-1]]
+    last_edge = np.full_like(t, -np.inf)
+    if len(edges):
+        index = np.searchsorted(edges, t, side="right") - 1
+        last_edge = np.where(index >= 0, edges[np.maximum(index, 0)], -np.inf)
+    wrong = (expected != actual) & valid & (t - last_edge > allowance)
+    longest = 0.0
+    start = None
+    for k in range(len(t)):
+        if wrong[k] and start is None:
+            start = t[k]
+        if start is not None and (not wrong[k] or k == len(t) - 1):
+            end = t[k] if not wrong[k] else t[k]
+            longest = max(longest, end - start)
+            start = None
+    return float(longest)

@@ -22,12 +22,14 @@ module ctrl (
 
     // Sequence lengths in clocks
     localparam int WAIT_CLOCKS   = 24;
-    localparam int SETTLE_CLOCKS = 2;
+    localparam int SETTLE_CLOCKS = 10;
     localparam int SAR_BITS      = 6;
 
     // The count starts at 32 - WAIT_CLOCKS so that precharge begins exactly when
-    // the count reaches 32. PRE is then the top count bit and CAL a single gate,
-    // and neither can glitch while the count steps.
+    // the count reaches 32, and release comes at 48. PRE is then the top count bit
+    // and CAL a single gate, and neither can glitch while the count steps. The ten
+    // settling clocks let the limiter refill its reservoir after the precharge while
+    // the start-up shunt is still active, since the refill ends in VOUT.
     localparam int PRECHARGE_COUNT = 32;
     localparam int SAR_COUNT       = PRECHARGE_COUNT + SETTLE_CLOCKS;
     localparam int RELEASE_COUNT   = SAR_COUNT + SAR_BITS;

@@ -15,6 +15,14 @@ CTRL_IVERILOG := iverilog -g2012 -gno-specify
 # converter benches
 CTRL_ABC      := +strash;dc2;dch,-f;map,-a
 
+# Keep three-high stacks out of the mapping. The middle nodes of a series stack
+# float when it is off, and the gate edge that turns the outer device off kicks
+# them past the rail: a NOR3 reached 1.56 V at slow where two-high stacks stay
+# near 1.28 x VCTL.
+CTRL_DONT_USE := sg13g2_nor3_* sg13g2_nand3_* sg13g2_nand3b_* sg13g2_nor4_* \
+                 sg13g2_nand4_* sg13g2_and3_* sg13g2_and4_* sg13g2_or3_* sg13g2_or4_* \
+                 sg13g2_a221oi_* sg13g2_mux4_*
+
 .PHONY: ctrl logic_tb logic_reset
 
 ctrl: build/ctrl.spice
@@ -29,7 +37,7 @@ build/ctrl.json build/ctrl_gates.v &: $(CTRL_RTL) rtl/rtl.mk
 	    hierarchy -check -top ctrl; \
 	    synth -top ctrl -flatten; \
 	    dfflibmap -liberty $(CTRL_LIBERTY); \
-	    abc -liberty $(CTRL_LIBERTY) -script $(CTRL_ABC); \
+	    abc -liberty $(CTRL_LIBERTY) -script $(CTRL_ABC) $(addprefix -dont_use ,$(CTRL_DONT_USE)); \
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	    opt_clean -purge; \
 	    check -assert; \
@@ -38,9 +46,23 @@ build/ctrl.json build/ctrl_gates.v &: $(CTRL_RTL) rtl/rtl.mk
 	    rename ctrl ctrl_gates; \
 	    write_verilog -noattr build/ctrl_gates.v"
 
-# Write the SPICE subcircuit with the kit cells it uses
-build/ctrl.spice: build/ctrl.json scripts/yosys_to_spice.py
-	python3 scripts/yosys_to_spice.py build/ctrl.json $(CTRL_SPICE) $@ \
+# The cells that the mapping used, extracted from the kit's drawn layout with their
+# own wiring capacitance. Without it the latch nodes inside the flip-flops carry
+# device charge only, and the time step needed trtol = 1 to follow them
+# (doc/notes/timestep-latch-outputs.md).
+CTRL_MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/ctrl_cells.spice: build/ctrl.json layout/stdcells.tcl scripts/stdcell_netlist.py
+	@rm -rf build/stdcells && mkdir -p build/stdcells
+	$(eval CTRL_USED := $(shell python3 -c "import json; d = json.load(open('build/ctrl.json')); print(' '.join(sorted({c['type'] for c in d['modules']['ctrl']['cells'].values()})))"))
+	CELLS="$(CTRL_USED)" OUT=build/stdcells magic -dnull -noconsole -rcfile $(CTRL_MAGICRC) \
+	    layout/stdcells.tcl < /dev/null > build/stdcells/magic.log 2>&1 \
+	    || { cat build/stdcells/magic.log >&2; exit 1; }
+	python3 scripts/stdcell_netlist.py $(CTRL_SPICE) build/stdcells $@ $(CTRL_USED)
+
+# Write the SPICE subcircuit with the extracted cells it uses
+build/ctrl.spice: build/ctrl.json build/ctrl_cells.spice scripts/yosys_to_spice.py
+	python3 scripts/yosys_to_spice.py build/ctrl.json build/ctrl_cells.spice $@ \
 	    --top ctrl --ports "$(CTRL_PORTS)" --power VCTL --ground VSS
 
 # RTL and gate-level netlist against the reference model

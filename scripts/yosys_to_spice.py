@@ -158,7 +158,7 @@ def main():
         for line in instances:
             handle.write(line + "\n")
         handle.write(f".ends {arguments.top}\n\n")
-        handle.write("* Kit standard cells, copied at build time\n")
+        handle.write("* Standard cells, copied at build time from the library given\n")
         for kind in sorted(used):
             handle.write(cells[kind][1])
             handle.write("\n")

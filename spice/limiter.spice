@@ -1,12 +1,12 @@
 * whetcap top-rail limiter
 
 .subckt limiter VIN VOUT VTOP VREF EN IB VSS
-XCORE VIN VOUT VTOP VREF EN IB VSS X X limiter_core
+XCORE VIN VOUT VTOP VREF EN IB VSS VTOP limiter_core
 .ends limiter
 
-* the core brings out the sense node XS and the amplifier input XA, so that a
-* testbench can open the loop there
-.subckt limiter_core VIN VOUT VTOP VREF EN IB VSS XS XA
+* the core takes the sensed VTOP on a port of its own (VTS), so that a
+* testbench can open the whole loop there
+.subckt limiter_core VIN VOUT VTOP VREF EN IB VSS VTS
 
 * enable level shift, Q and QB are high while EN is low
 XMQU Q EN VIN VIN sg13_hv_pmos w=0.3u l=20u
@@ -16,9 +16,10 @@ XMNI P Q VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMQBP QB P VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMQBN QB P VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* soft start ramp, SS passes VREF about 150 ns after enable
+* soft start ramp, SS passes VREF about 60 ns after IB is up, so that a start
+* into a loaded output settles within 0.5 us of enable
 XMSS SS IB VIN VIN sg13_hv_pmos w=1.5u l=1u
-XCSS SS VSS cap_cmim w=17u l=17u
+XCSS SS VSS cap_cmim w=10u l=10u
 XMSSR SS QB VSS VSS sg13_hv_nmos w=1u l=0.5u
 * the ramp reaches the amplifier through a 100 ns low-pass, so the pass
 * current falls smoothly at its end and the loop can follow
@@ -27,10 +28,12 @@ XCSF SSF VSS cap_cmim w=14u l=14u
 
 * VREF to current, the lower of VREF and SS wins
 XM0T T0 IB VIN VIN sg13_hv_pmos w=1u l=2u
-* fifteen times the tail until SS passes about 1.4 V, so O0 and the string
-* current are up within the first 100 ns of the soft start
+* fifteen times the tail while PRE is high, so O0 and the string current are
+* up within the first 100 ns; the boost ends before the ramp does, since the
+* offset step at its end (30 mV of S at the fast corner) otherwise came after
+* the ramp and moved VLIM while the start settled
 XM0BT BT0 IB VIN VIN sg13_hv_pmos w=15u l=2u
-XM0BS T0 SS BT0 VIN sg13_hv_pmos w=2u l=0.5u
+XM0BS T0 PREB BT0 VIN sg13_hv_pmos w=2u l=0.5u
 XM0A D0 VREF T0 T0 sg13_hv_pmos w=4u l=1u
 XM0S D0 SSF T0 T0 sg13_hv_pmos w=4u l=1u
 XM0B O0 S T0 T0 sg13_hv_pmos w=4u l=1u
@@ -42,32 +45,41 @@ XMVI DV O0 S S sg13_hv_nmos w=8u l=1u
 * 1.2 Mohm, 0.5 uA at VREF
 XR1 S VSS VSS rppd w=0.5u l=2308u
 
-* reference current to a 1:4 sink with low compliance, so the string keeps
-* its current down to XS = 0; note that with VTOP below VLIM the sink then
-* saturates, XS rests on ground beside VOUT and the loop sees no error
-* the sink keeps l = 2 um: shorter cuts the phase margin at 1.5 mA, longer
-* delays the string current at enable
+* reference current to the 1:4 string sink and to the 0.5 uA source of the
+* VOUT shift
+* the sink sits at XS = VOUT + 0.15 V, about 0.15 V while VOUT is held at
+* ground; it is wide for a low saturation voltage and 4 um long, since at 2 um
+* its current fell 8 % from VOUT = 0.9 V to 0 and VLIM followed the output;
+* longer delays the string current at enable
 XMPD DV DV VIN VIN sg13_hv_pmos w=1u l=2u
 XMPM ND DV VIN VIN sg13_hv_pmos w=1u l=2u
-XMND ND ND VSS VSS sg13_hv_nmos w=2u l=2u
-XMNS X40 ND VSS VSS sg13_hv_nmos w=8u l=2u
+XMND ND ND VSS VSS sg13_hv_nmos w=4u l=4u
+XMNS XS ND VSS VSS sg13_hv_nmos w=16u l=4u
+XMPS VS40 DV VIN VIN sg13_hv_pmos w=1u l=2u
 
-* sense string at 2 uA: VLIM = 4 x 1079/2308 VREF = 1.87 VREF (1.12 V) from
-* VTOP to XS, short of the plan's 23/12 VREF, taps 40 mV
-* either side of XS for the sag and clamp detectors
-* the string sits over a well tied to VTOP, so its own capacitance makes XS
-* follow VTOP instead of lagging it
-XR2 VTOP XUP VTOP rppd w=0.5u l=1041u
-XRUP XUP XS VTOP rppd w=0.5u l=38u
-XR40 XS X40 VTOP rppd w=0.5u l=38u
-XCFF VTOP XS cap_cmim w=7u l=7u
+* sense string at 2 uA from VTOP to XS and shift at 0.5 uA from VOUT to VS:
+* VLIM = (4 x 934 + 578)/2308 VREF = 1.87 VREF (1.12 V), short of the plan's
+* 23/12 VREF, with XUP 40 mV above XS for the sag detector and VS40 40 mV
+* above VS for the clamp
+* every amplifier compares a string node with one 0.15 V above VOUT, so the
+* error stays valid from VTOP = VOUT = 0, where a string to ground alone
+* rested on ground beside VOUT and the loop saw no error
+* the string sits over a well tied to VTOP and the shift over one tied to
+* VOUT, so their own capacitance makes XS and VS follow instead of lagging
+XR2 VTS XUP VTS rppd w=0.5u l=896u
+XRUP XUP XS VTS rppd w=0.5u l=38u
+XCFF VTS XS cap_cmim w=7u l=7u
+XRS VS VOUT VOUT rppd w=0.5u l=578u
+XR40 VS40 VS VOUT rppd w=0.5u l=154u
+XCFS VS VOUT cap_cmim w=7u l=7u
+XCF40 VS40 VOUT cap_cmim w=7u l=7u
 
 * error amplifier, mirrored output so that O reaches VIN and the pass can be
 * shut at the fast corner
 * 1 uA tail sets the crossover, 2 MHz at 0.1 mA
 XM1T T1 IB VIN VIN sg13_hv_pmos w=2u l=1u
-XM1A D1 XA T1 T1 sg13_hv_pmos w=8u l=1u
-XM1B E1 VOUT T1 T1 sg13_hv_pmos w=8u l=1u
+XM1A D1 XS T1 T1 sg13_hv_pmos w=8u l=1u
+XM1B E1 VS T1 T1 sg13_hv_pmos w=8u l=1u
 * mirrors at l = 1 um, since their poles at 2 um cost 20 deg at 10 MHz
 XM1C D1 D1 VSS VSS sg13_hv_nmos w=2u l=1u
 XM1D E1 E1 VSS VSS sg13_hv_nmos w=2u l=1u
@@ -84,14 +96,14 @@ XM1H O F1 VIN VIN sg13_hv_pmos w=4u l=1u
 * VIN, otherwise the boost starts 70 ns late
 XMAA BA D1 VSS VSS sg13_hv_nmos w=1u l=1u
 XMAB BA F1 VIN VIN sg13_hv_pmos w=1.25u l=1u
-XMAS BA ND VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMAS BA ND VSS VSS sg13_hv_nmos w=1u l=4u
 XMAD BA BA VIN VIN sg13_hv_pmos w=1u l=1u
 XMAT T1 BA VIN VIN sg13_hv_pmos w=1.6u l=1u
 XMBA BP D1 VSS VSS sg13_hv_nmos w=1u l=1u
 XMBP BP BP VIN VIN sg13_hv_pmos w=2u l=2u
 XMBB BB BP VIN VIN sg13_hv_pmos w=2.5u l=2u
 XMBE BB E1 VSS VSS sg13_hv_nmos w=1u l=1u
-XMBS BB ND VSS VSS sg13_hv_nmos w=1u l=2u
+XMBS BB ND VSS VSS sg13_hv_nmos w=2u l=4u
 XMBD BB BB VIN VIN sg13_hv_pmos w=1u l=1u
 XMBT T1 BB VIN VIN sg13_hv_pmos w=1.6u l=1u
 
@@ -127,10 +139,12 @@ XMP VTOP G VIN VIN sg13_hv_pmos w=800u l=0.45u ng=80
 
 * clamp driver, mirrored output to reach VOUT + 1 V, tail grows with the
 * pass current so that it is fast right after a heavy load
-XM2T T2 IB VIN VIN sg13_hv_pmos w=2u l=1u
+* the idle tail is 0.25 uA: at 1 uA the driver with its mirrors and CG idle
+* follower took 4.6 of the limiter's 19 uA and did not lower the release peak
+XM2T T2 IB VIN VIN sg13_hv_pmos w=1u l=2u
 XM2S T2 G VIN VIN sg13_hv_pmos w=4u l=0.45u
-XM2A D2 X40 T2 T2 sg13_hv_pmos w=4u l=1u
-XM2B E2 VOUT T2 T2 sg13_hv_pmos w=4u l=1u
+XM2A D2 XS T2 T2 sg13_hv_pmos w=4u l=1u
+XM2B E2 VS40 T2 T2 sg13_hv_pmos w=4u l=1u
 XM2C D2 D2 VSS VSS sg13_hv_nmos w=2u l=2u
 XM2D E2 E2 VSS VSS sg13_hv_nmos w=2u l=2u
 * keep the sink at four times its diode: at twice, CG idles in conduction
@@ -148,8 +162,8 @@ XM2PRE CG PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
 * CG idles within 0.3 V above VOUT instead of one threshold below it, which
 * shortens the swing before the clamp conducts. NK is two unit clamp diodes
 * on VOUT at 70 nA and the follower XM2K is nine times weaker and carries
-* 1.3 uA, so the clamp leaks only a few nA at every corner. The idle sink
-* comes from VIN, so VOUT sees only the 70 nA of NK.
+* about 0.4 uA, so the clamp stays off at zero demand. The idle sink comes
+* from VIN, so VOUT sees only the 70 nA of NK besides the 0.5 uA shift.
 XMKB NK IB VIN VIN sg13_hv_pmos w=0.5u l=4u
 XMK1 NK NK NK1 NK1 sg13_hv_nmos w=1u l=0.45u
 XMK2 NK1 NK1 VOUT VOUT sg13_hv_nmos w=1u l=0.45u
@@ -167,14 +181,17 @@ XM2J OZ CGB VIN VIN sg13_hv_pmos w=2u l=1u
 XM3T T3 IB VIN VIN sg13_hv_pmos w=1u l=4u
 XM3S T3 G VIN VIN sg13_hv_pmos w=1u l=0.45u
 XM3A O3 XUP T3 T3 sg13_hv_pmos w=4u l=1u
-XM3B D3 VOUT T3 T3 sg13_hv_pmos w=4u l=1u
+XM3B D3 VS T3 T3 sg13_hv_pmos w=4u l=1u
 XM3C D3 D3 VSS VSS sg13_hv_nmos w=2u l=2u
 XM3D O3 D3 VSS VSS sg13_hv_nmos w=2u l=2u
 XM3E OZ O3 VSS VSS sg13_hv_nmos w=1u l=1u
 XM3OFF O3 QB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* the sag detector waits for the end of PRE, since it would overdrive OZ
-* while VTOP lags the start of the ramp
-XM3PRE O3 PRE VSS VSS sg13_hv_nmos w=1u l=0.5u
+* the sag detector waits for the end of the ramp (SS past about 1.1 V), since
+* it wound OZ down while VTOP followed the ramp and the start overshot to 1.26 V
+XM3PRE O3 RAMP VSS VSS sg13_hv_nmos w=1u l=0.5u
+* ramp flag, an inverter skewed high by its weak NMOS
+XMRP RAMP SS VIN VIN sg13_hv_pmos w=4u l=0.45u
+XMRN RAMP SS VSS VSS sg13_hv_nmos w=0.5u l=4u
 
 * start of the integrator: OZ is parked at VIN while disabled and pulled down
 * during the soft start, never below a three-diode replica of pass diode,

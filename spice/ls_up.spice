@@ -3,12 +3,13 @@
 * VCTL and VSS carry no device here: the L-side drive is the noc's output stage.
 
 * coupling capacitors, L edges onto the H latch
-* 4 x 4 um MIM (24 fF) against about 5 fF on each latch node, so an edge moves a
-* node by about 0.9 V and flips the latch at once; MIM, because a gate oxide
-* across the domains would see up to VTOP; top plate on the latch side, where
+* 7 x 7 um MIM (74 fF) against about 8 fF on each latch node, so a 0.95 V edge
+* moves a node by about 0.85 V and flips the latch at once; 4 x 4 um moved it only
+* 0.5 V at VCTL = 0.95 V and left the phase-2 latch unflipped; MIM, because a gate
+* oxide across the domains would see up to VTOP; top plate on the latch side, where
 * parasitics cost coupling
-XCCA LA IN cap_cmim w=4u l=4u
-XCCB LB INB cap_cmim w=4u l=4u
+XCCA LA IN cap_cmim w=7u l=7u
+XCCB LB INB cap_cmim w=7u l=7u
 
 * latch in H, cross-coupled
 * minimum devices, so each latch node carries only about 4 fF and a coupled

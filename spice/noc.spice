@@ -21,7 +21,7 @@ XMC2N1 P2X NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMC2N2 P2X D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * output buffers
-* each output drives one ls_up coupling capacitor (24 fF plus its plate parasitic)
+* each output drives one ls_up coupling capacitor (74 fF plus its plate parasitic)
 * or two sc_cell driver inputs, and the unit's wiring
 XMO1BP P1B P1X VCTL VCTL sg13_lv_pmos w=2u l=0.13u ng=1
 XMO1BN P1B P1X VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -3,8 +3,9 @@
 
 * supplies and bias
 XBIAS VIN EN VSS IB bias
-XVCTL VIN EN IB VCTL VSS PG vctl
+XVCTL VIN EN IB VREF VCTL VSS PG vctl
 XLIM VIN VOUT VTOP VREF EN IB VSS limiter
+XSH VIN VOUT FB VREF EN READY IB VSS shunt
 
 * regulation loop
 XDIV VOUT VSS FB divider

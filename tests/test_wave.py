@@ -172,3 +172,93 @@ def test_toggle_times_both_edges():
     a = ((t > 20e-9) & (t < 60e-9)).astype(float)
     b = (t > 40e-9).astype(float)
     assert wave.toggle_times(t, [a, b], 0.5) == pytest.approx([20e-9, 40e-9, 60e-9], abs=2e-11)
+
+
+def zero_load_start(t_enable=0.1e-6, t_ready=1.0e-6, t_reach=1.2e-6, top=0.93):
+    t = np.linspace(0, 2.5e-6, 25001)
+    # shunt holds 0.87 V until the first fires after READY lift the output to top
+    vout = np.where(t < t_enable, 0.0, 0.87)
+    rise = (t >= t_reach - 20e-9) & (t < t_reach + 20e-9)
+    vout = np.where(rise, 0.87 + (top - 0.87) * (t - (t_reach - 20e-9)) / 40e-9, vout)
+    vout = np.where(t >= t_reach + 20e-9, top - 0.02 * ((t - t_reach) % 1e-6) / 1e-6, vout)
+    ready = (t > t_ready).astype(float) * 0.95
+    return t, vout, ready
+
+
+def test_band_after_reach_known_answer():
+    t, vout, ready = zero_load_start()
+    reach, low, high = wave.band_after_reach(t, vout, ready, 0.1e-6, 2.4e-6, 0.475, 0.88)
+    # 0.88 V is a sixth of the way up the 40 ns ramp from 1.18 us
+    assert reach == pytest.approx(1.18e-6 + 40e-9 / 6 - 0.1e-6, abs=2e-9)
+    assert low == pytest.approx(0.88, abs=1e-6)
+    assert high == pytest.approx(0.93, abs=1e-4)
+
+
+def test_band_after_reach_ignores_output_before_ready():
+    # the output passes 0.88 V before READY; only the reach after READY counts
+    t, vout, ready = zero_load_start()
+    vout = np.where((t > 0.3e-6) & (t < 0.4e-6), 0.92, vout)
+    reach, _, high = wave.band_after_reach(t, vout, ready, 0.1e-6, 2.4e-6, 0.475, 0.88)
+    assert reach > 0.9e-6
+    assert high == pytest.approx(0.93, abs=1e-4)
+
+
+def test_band_after_reach_catches_overshoot_and_dip():
+    t, vout, ready = zero_load_start()
+    vout = np.where((t > 2.0e-6) & (t < 2.01e-6), 0.97, vout)
+    vout = np.where((t > 2.1e-6) & (t < 2.11e-6), 0.85, vout)
+    _, low, high = wave.band_after_reach(t, vout, ready, 0.1e-6, 2.4e-6, 0.475, 0.88)
+    assert high == pytest.approx(0.97)
+    assert low == pytest.approx(0.85)
+
+
+def test_band_after_reach_without_ready_fails():
+    t, vout, _ = zero_load_start()
+    with pytest.raises(wave.MeasureError):
+        wave.band_after_reach(t, vout, np.zeros_like(t), 0.1e-6, 2.4e-6, 0.475, 0.88)
+
+
+def test_band_after_reach_never_reached_fails():
+    t, _, ready = zero_load_start()
+    with pytest.raises(wave.MeasureError):
+        wave.band_after_reach(t, np.full_like(t, 0.87), ready, 0.1e-6, 2.4e-6, 0.475, 0.88)
+
+
+def test_disagreement_ignores_delay_within_allowance():
+    t = np.linspace(0, 100e-9, 10001)
+    expected = (t > 20e-9) & (t < 60e-9)
+    actual = (t > 21.5e-9) & (t < 61.5e-9)
+    valid = np.ones_like(t, dtype=bool)
+    assert wave.disagreement(t, expected, actual, valid, 3e-9) == 0.0
+
+
+def test_disagreement_catches_a_lost_state():
+    t = np.linspace(0, 100e-9, 10001)
+    expected = t > 20e-9
+    actual = (t > 21e-9) & ~((t > 50e-9) & (t < 58e-9))
+    valid = np.ones_like(t, dtype=bool)
+    assert wave.disagreement(t, expected, actual, valid, 3e-9) == pytest.approx(8e-9, abs=0.05e-9)
+
+
+def test_disagreement_picks_longest_in_both_orders():
+    t = np.linspace(0, 100e-9, 10001)
+    expected = np.zeros_like(t, dtype=bool)
+    short_then_long = ((t > 10e-9) & (t < 12e-9)) | ((t > 50e-9) & (t < 56e-9))
+    long_then_short = ((t > 10e-9) & (t < 16e-9)) | ((t > 50e-9) & (t < 52e-9))
+    valid = np.ones_like(t, dtype=bool)
+    assert wave.disagreement(t, expected, short_then_long, valid, 3e-9) == pytest.approx(6e-9, abs=0.05e-9)
+    assert wave.disagreement(t, expected, long_then_short, valid, 3e-9) == pytest.approx(6e-9, abs=0.05e-9)
+
+
+def test_disagreement_skips_invalid_domain():
+    t = np.linspace(0, 100e-9, 1001)
+    expected = np.ones_like(t, dtype=bool)
+    actual = t < 50e-9
+    valid = t < 50e-9
+    assert wave.disagreement(t, expected, actual, valid, 3e-9) == 0.0
+
+
+def test_disagreement_shape_mismatch_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(wave.MeasureError):
+        wave.disagreement(t, t > 0, (t > 0)[:-1], t > 0, 1e-10)

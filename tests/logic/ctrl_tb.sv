@@ -6,7 +6,7 @@ module ctrl_tb;
 
     localparam real PERIOD        = 12.5;
     localparam int  WAIT_CLOCKS   = 24;
-    localparam int  SETTLE_CLOCKS = 2;
+    localparam int  SETTLE_CLOCKS = 10;
     localparam int  SAR_BITS      = 6;
     localparam int  SAR_LAST      = WAIT_CLOCKS + SETTLE_CLOCKS + SAR_BITS;
     localparam int  READY_CLOCKS  = SAR_LAST + 1;

@@ -9,13 +9,14 @@ middle switch of each cell is driven by a flying inverter whose rails are the up
 capacitor's plates, so no thin-oxide device sees more than about half the input.
 
 ```
- VIN ──┬──────────────┬──────────────┬────────────────┐
-       │              │              │                │
-     bias ──IB──►  vctl ──VCTL,PG──► │             limiter ◄── VREF (0.600 V)
-                      │              │                │ VTOP = min(VIN, VOUT + 1.15 V)
+ VIN ──┬──────────────┬──────────────┬────────────────┬───────────────┐
+       │              │              │                │               │
+     bias ──IB──►  vctl ──VCTL,PG──► │             limiter ◄── VREF   shunt ◄── FB, VREF,
+                      ▲ VREF         │                │               │  EN, READY
+                      │              │                │ VTOP = min(VIN, VOUT + 1.13 V)
  CLK ──► comparator ◄─┼── FB ◄── divider ◄── VOUT     │   300 pF to VOUT
-  EN  ─►   │ DEC      │                   ▲           ▼
- VREF ─►   ▼          │                   │     ┌───────────┐
+  EN  ─►   │ DEC      │                   ▲           ▼               ▼ sinks VOUT
+ VREF ─►   ▼          │                   │     ┌───────────┐           until READY
           ctrl ──S0..S3, PRE──► noc x4 ──P1/P2──┤ ls_up x8  ├──P1H/P2H──┐
            │   ──T0..T5, CAL──► comparator      └───────────┘           ▼
            └──► READY                            sc_unit x4 (2 sc_cell each)
@@ -26,115 +27,167 @@ capacitor's plates, so no thin-oxide device sees more than about half the input.
 
 ## Results
 
-Every figure below is a schematic simulation (no layout is extracted yet) from `signoff run`
-at the corners of the specification (tt: 2.2 V, 27 C; slow: ss, 2.1 V, -40 C; fast: ff,
+Every figure below is from `signoff run`, with the comparator extracted from its drawn
+layout and the logic's cells extracted from the kit's layout; the other blocks are
+simulated from their SPICE netlists, so signoff labels the converter's rows "on the
+schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: ss, 2.1 V, -40 C; fast: ff,
 2.3 V, 105 C). Worst is the value at the corner named under Where. A row that is not met
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
-From `.ci/run` on a clean clone of commit 55efd23 on 22 to 23 December 2026. Later commits change only documents, the scripts that write them and the reasons in `signoff/pending`.
+From the CI run of commit 14003e2 (.ci/run on a clean clone, 2026-12-23).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: output mean within 20 mV of 0.9 V at 1 mA | at least 0.88, at most 0.92 | 0.89446 | V | tt | 0.89446 | 0.89446 | met on the schematic |
-| Output voltage averaged over the ripple, within 20 mV of 0.9 V at 1 mA (main function at every corner) | at least 0.88, at most 0.92 |  | V |  |  |  | not measured |
-| Output ripple, peak to peak, at 1 mA | at most 50 |  | mV |  |  |  | not measured |
-| Efficiency at 0.9 V and 1 mA, all input current counted | at least 60 |  | % |  |  |  | not measured |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device while regulating at 1 mA | at most 1.3 |  | V |  |  |  | not measured |
-| Undershoot below the pre-step minimum, 0.1 to 1 mA load step with a 10 ns edge | at most 60 |  | mV |  |  |  | not measured |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the load step | at most 1.3 |  | V |  |  |  | not measured |
-| From enable to calibration done and output within 2% of 0.9 V, at 1 mA | at most 2 |  | us |  |  |  | not measured |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device from enable through start-up, disable and restart | at most 1.3 |  | V |  |  |  | not measured |
+| Main function at typical: output mean within 20 mV of 0.9 V at 1 mA | at least 0.88, at most 0.92 | 0.89813 | V | tt | 0.89813 | 0.89813 | met on the schematic |
+| Output voltage averaged over the ripple, within 20 mV of 0.9 V at 1 mA (main function at every corner) | at least 0.88, at most 0.92 | 0.89497 | V | fast | 0.89497 | 0.89814 | met on the schematic |
+| Output ripple, peak to peak, at 1 mA | at most 50 | 38.484 | mV | fast | 14.181 | 38.484 | met on the schematic |
+| Efficiency at 0.9 V and 1 mA, all input current counted | at least 60 | 61.026 | % | fast | 61.026 | 68.193 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device while regulating at 1 mA | at most 1.3 | 1.4033 | V | slow | 1.2598 | 1.4033 | missed on the schematic |
+| Undershoot below the pre-step minimum, 0.1 to 1 mA load step with a 10 ns edge | at most 60 | 47.636 | mV | tt | 19.826 | 47.636 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the load step | at most 1.3 | 1.4031 | V | slow | 1.246 | 1.4031 | missed on the schematic |
+| From enable to calibration done and output within 2% of 0.9 V, at 1 mA | at most 2 | 0.98679 | us | fast | 0.93894 | 0.98679 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device from enable through start-up, disable and restart | at most 1.3 | 1.3333 | V | slow | 1.2732 | 1.3333 | missed on the schematic |
 | Input current at zero load, regulating | at most 40 |  | uA |  |  |  | not measured |
 | Comparator offset after calibration, referred to its input, every sample of a fixed-seed mismatch run | at most 2 |  | mV |  |  |  | not measured |
-| Comparator offset before calibration (reported, no limit) | no limit |  | mV |  |  |  | not measured (stretch) |
-| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 49.943 | deg | tt | 49.943 | 56.874 | met on the schematic |
+| Comparator offset before calibration (reported, no limit) | no limit | 3.993 | mV | tt sample 1 | 0.693 | 10.593 | measured on the schematic (stretch) |
+| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 45.852 | deg | fast | 45.852 | 69.61 | met on the schematic |
 | The self-biased reference leaves its zero-current state from an all-zero start (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model mean output error against the transistors' at the same corner | at most 5 |  | mV |  |  |  | not measured |
 | Self-checking bench of the control logic around its reference model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Checks made by the self-checking bench | at least 1 | 1.4458e+05 |  | tt | 1.4458e+05 | 1.4458e+05 | met |
+| Checks made by the self-checking bench | at least 1 | 1.6156e+05 |  | tt | 1.6156e+05 | 1.6156e+05 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs checked by the reset test | at least 1 | 6435 |  | tt | 6435 | 6435 | met |
 | Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow corner, 5% derate | at least 0 | 0.256 | ns | tt | 0.256 | 0.256 | met |
-| Worst hold slack at the slow corner, 5% derate | at least 0 | 0.372 | ns | tt | 0.372 | 0.372 | met |
-| Worst setup slack at the fast corner, 5% derate | at least 0 | 1.295 | ns | tt | 1.295 | 1.295 | met |
-| Worst hold slack at the fast corner, 5% derate | at least 0 | 0.152 | ns | tt | 0.152 | 0.152 | met |
-| Efficiency at typical and 2.2 V (stretch) | at least 75 | 68.496 | % | tt | 68.496 | 68.496 | missed on the schematic (stretch) |
+| Worst setup slack at the slow corner, 5% derate | at least 0 | 0.308 | ns | tt | 0.308 | 0.308 | met |
+| Worst hold slack at the slow corner, 5% derate | at least 0 | 0.391 | ns | tt | 0.391 | 0.391 | met |
+| Worst setup slack at the fast corner, 5% derate | at least 0 | 1.312 | ns | tt | 1.312 | 1.312 | met |
+| Worst hold slack at the fast corner, 5% derate | at least 0 | 0.16 | ns | tt | 0.16 | 0.16 | met |
+| Efficiency at typical and 2.2 V (stretch) | at least 75 | 65.522 | % | tt | 65.522 | 65.522 | missed on the schematic (stretch) |
 | Regulation at 0.6 V in 1/3 mode at 1 mA (stretch) | at least 0.58, at most 0.62 |  | V |  |  |  | not measured (stretch) |
-| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.2094 | MHz | fast | 2.2094 | 3.5099 | met on the schematic |
-| Largest VTOP - VOUT while enabled, soft start and demand steps included | at most 1.21 | 1.2535 | V | fast | 1.1885 | 1.2535 | missed on the schematic |
-| Largest sag of VTOP - VOUT for demand steps of 0 to 3 mA and 0.05 to 0.5 mA | at most 0.1 | 0.31133 | V | tt | 0.26696 | 0.31133 | missed on the schematic |
-| Pass current slew on a rising demand | at least 20 | 293.9 | uA/ns | fast | 293.9 | 448.33 | met on the schematic |
-| Pass current slew on a falling demand | at least 20 | 40.618 | uA/ns | slow | 40.618 | 81.305 | met on the schematic |
-| Largest threshold change for one trim step (architecture: at most 2 mV, binding at fast) | at most 2 | 1.6969 | mV | fast | 0.85313 | 1.6969 | met on the schematic |
-| Smallest threshold change for one trim step; negative would be a non-monotonic trim | at least 0 | 0.57188 | mV | slow | 0.57188 | 0.9 | met on the schematic |
-| Threshold shift from code 32 to code 0 (architecture: at least 20 mV, binding at slow) | at least 20 | 22.969 | mV | slow | 22.969 | 48.281 | met on the schematic |
-| Threshold shift from code 32 to code 63 (architecture: at least 20 mV the other way) | at most -20 | -21.094 | mV | slow | -46.031 | -21.094 | met on the schematic |
-| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 2.8377 | ns | slow | 1.7238 | 2.8377 | met on the schematic |
+| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.06 | MHz | fast | 2.06 | 2.4997 | met on the schematic |
+| Largest VTOP - VOUT while enabled, soft start and demand steps included | at most 1.21 | 1.28 | V | fast | 1.1998 | 1.28 | missed on the schematic |
+| Largest sag of VTOP - VOUT for demand steps of 0 to 3 mA and 0.05 to 0.5 mA | at most 0.1 | 0.30323 | V | slow | 0.24922 | 0.30323 | missed on the schematic |
+| Sag of VTOP - VOUT at the start of each packet, 0.05 to 0.5 mA train of 20 pC packets | at most 25 | 60.131 | mV | fast | 17.991 | 60.131 | missed on the schematic |
+| Limiter current from VIN at zero demand | at most 8 | 17.185 | uA | fast | 13.056 | 17.185 | missed on the schematic |
+| From enable to VTOP - VOUT within 2 % of its settled value, VTOP = VOUT = 0 at enable, into 900 ohm and into 1 mA | at most 0.5 | 0.82841 | us | fast | 0.39829 | 0.82841 | missed on the schematic |
+| Lowest VTOP - VOUT before a packet, 16 pC every 25 ns (0.64 mA) with VOUT at 0.88 V, which 1.3 mA out at the weakest switches needs | at least 1.08 | 1.1162 | V | fast | 1.1162 | 1.1663 | met on the schematic |
+| Pass current slew on a rising demand | at least 20 | 268.24 | uA/ns | slow | 268.24 | 347.52 | met on the schematic |
+| Pass current slew on a falling demand | at least 20 | 40.034 | uA/ns | slow | 40.034 | 94.103 | met on the schematic |
+| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, while regulating at 1 mA | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through the load step | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, from enable through start-up, disable and restart at 1 mA | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through start-up, disable and restart at zero load | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| From enable to the output first in band after READY, at zero load, both enables | at most 2 | 1.0213 | us | slow | 0.79212 | 1.0213 | met on the schematic |
+| Lowest output once it has reached 0.88 V, at zero load, both enables | at least 0.88 | 0.88 | V | tt | 0.88 | 0.88 | met on the schematic |
+| Highest output once it has reached 0.88 V, at zero load, both enables | at most 0.95 | 0.95562 | V | fast | 0.94808 | 0.95562 | missed on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the zero-load start, disable and restart | at most 1.3 | 1.3311 | V | slow | 1.2732 | 1.3311 | missed on the schematic |
+| Output held below the set point while 3 mA of start-up charge flows in | at most 0.9 | 0.88421 | V | fast | 0.88121 | 0.88421 | met on the schematic |
+| Output at READY, 300 ns after the inflow stops (architecture: released at about 0.87 V) | at least 0.82 | 0.83185 | V | tt | 0.83185 | 0.88629 | met on the schematic |
+| Output at READY, below the set point so that regulation starts with a fire | at most 0.9 | 0.88629 | V | fast | 0.83185 | 0.88629 | met on the schematic |
+| Shunt current from VOUT while READY is high or EN is low | at most 100 | 0.37884 | nA | fast | 0.036253 | 0.37884 | met on the schematic |
+| Shunt current from VIN while READY is high | at most 100 | 80.581 | nA | fast | 31.342 | 80.581 | met on the schematic |
+| Lowest VCTL while PG is high, zero to full control load, disable and restart | at least 0.92 | 0.92525 | V | fast | 0.92525 | 0.93235 | met on the schematic |
+| Highest VCTL over the whole run, start-up, load steps, disable and restart | at most 0.975 | 0.97096 | V | fast | 0.96676 | 0.97096 | met on the schematic |
+| Highest PG while EN is low, 0.4 us after the disable edge | at most 0.1 | 0.00022599 | V | fast | 0.00016987 | 0.00022599 | met on the schematic |
+| Phase margin of the control supply's loop at 0, 12 and 37 uA | at least 45 | 59.605 | deg | fast | 59.605 | 65.119 | met on the schematic |
+| Largest threshold change for one trim step (architecture: at most 2 mV, binding at fast) | at most 2 | 2.4 | mV | fast | 0.9 | 2.4 | missed |
+| Smallest threshold change for one trim step; negative would be a non-monotonic trim | at least 0 | 0.29063 | mV | slow | 0.29063 | 1.65 | met |
+| Threshold shift from code 32 to code 0 (architecture: at least 20 mV, binding at slow) | at least 20 | 22.5 | mV | slow | 22.5 | 58.5 | met |
+| Threshold shift from code 32 to code 63 (architecture: at least 20 mV the other way) | at most -20 | -21 | mV | slow | -55.5 | -21 | met |
+| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 3.4622 | ns | slow | 1.6956 | 3.4622 | missed |
 <!-- end of results -->
 
-Rows with a missing corner show no worst value in the table above. The converter benches
-printed these figures in the same run (bench post logs, schematic):
+Rows with a figure missing at some corner or sample show no worst value in the table
+above. In the same run the benches printed (post and run logs):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `regulate.vout_avg_v` (V) | 0.894 | no figure (1) | 0.894 | 0.880 to 0.920 |
-| `regulate.ripple_mv` (mV) | 28.8 | no figure (1) | 26.1 | 50 |
-| `regulate.eff_pct` (%) | 68.5 | no figure (1) | 63.8 | 60 |
-| `regulate.vstress_max_v` (V) | 1.389 | no figure (1) | 1.401 | 1.3 |
-| `loadstep.undershoot_mv` (mV) | 62.9 | no figure (1) | 60.4 | 60 |
-| `loadstep.vstress_max_v` (V) | 1.389 | no figure (1) | 1.411 | 1.3 |
-| `startup.t_ready_us` (us) | no figure (2) | no figure (2) | no figure (2) | 2 |
-| `idle.iin_ua` (uA) | no figure (3) | | | 40 |
-| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 1.11 | 0.61 | 1.11 (11 of 12 samples) (1) | 2 |
-| `comp_cal.offset_before_abs_mv`, worst sample (mV) | 6.87 | 5.37 | 6.87 | none |
+| `idle.iin_ua` (uA) | no figure (1) | | | 40 |
+| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 1.71 | 1.21 | 3.21, 11 of 12 samples (2) | 2 |
+| `startup_zero_load.t_reach_us` (us) | 0.849 | 1.021 | 0.792 | 2 |
+| `startup_zero_load.vout_band_max_v` (V) | 0.953 | 0.948 | 0.956 | 0.95 |
 
-(1) ngspice stopped with "timestep too small" while the comparator resolved from near
-balance (design review P13). (2) The limiter cannot raise VTOP while the 1 mA load holds
-VOUT at 0 V (P12). (3) At zero load VOUT is pushed above the set point and no fire falls in
-the window (R5).
+(1) At zero load the output sits above the set point and no fire falls in the window
+(design review R5). (2) In sample 11 the offset lay beyond the bench's +-4 mV range after
+the search ended at code 32. The model bench gave no figure: its cell list lacks the
+start-up shunt (`signoff/pending`).
 
 ## Getting started
 
 The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice,
 Yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`,
-Python 3 with pip, and the sign-off command `signoff`. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that what failed
-is on the pending list, `signoff/pending`.
+Magic, Netgen and KLayout for the drawn comparator, Python 3 with pip, and the sign-off
+command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that what failed is on the pending list, `signoff/pending`.
 
 Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make regulate` | installs the Python packages, builds the logic netlist and runs the main job, the `regulate` bench at tt, printing its figures |
-| `make test` | installs the Python packages, builds, and runs the tests of the measurements and of the netlist writer |
+| `make regulate` | installs the Python packages, builds the logic netlist and the comparator's layout and runs the main job, the `regulate` bench at tt, printing its figures |
+| `make test` | installs the Python packages, builds, and runs the tests of the measurements and scripts |
 
 `.ci/run` does the same set-up, then runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+`signoff/` (`whetcap.toml` of kind models for the converter, `comparator.toml` of kind
+analog for the drawn comparator), prints the CPU time of every simulation and prints
+`signoff/pending`.
+
+## Runs outside CI
+
+These make targets run `signoff sim` on `long/whetcap_long.toml`, which adds corners for
+the crossings of the specification's ranges and for slow transistors at 105 C, and write
+their results to `doc/records/` (scripts/record_runs.py). `JOBS=N` sets how many runs go
+at once.
+
+| target | what it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at slow and cold at 2.3 V, fast and hot at 2.1 V, and with the passives at the other end from the transistors |
+| `make slow-hot` | `regulate` at ss and 105 C, at 900 ohm and at 677 ohm (1.3 mA at 0.88 V) |
+| `make loadstep-sweep` | `loadstep` at eight step instants (four clock phases at two round-robin positions) |
+| `make startup-scrambled` | `startup` from scrambled flip-flop and clock-gate latch states |
+| `make loss-breakdown` | `regulate` with an ammeter on every block's supply pins, and the input current split by block |
+| `make idle-check` | the 40 us zero-load run against the short decomposition of `idle` |
+| `make layout-png` | the picture of the drawn comparator in doc/img/ |
 
 ## Repository
 
 | path | contents |
 |---|---|
-| `spice/` | one block a file: `sc_cell`, `ls_up`, `noc`, `comparator`, `divider`, `limiter`, `vctl`, `bias`, and the parents `sc_unit` and `whetcap` |
+| `spice/` | one block a file: `sc_cell`, `ls_up`, `noc`, `comparator`, `divider`, `limiter`, `vctl`, `bias`, `shunt`, and the parents `sc_unit` and `whetcap` |
 | `rtl/` | the control logic `ctrl` in SystemVerilog and its make rules |
+| `layout/` | the Magic scripts that draw the comparator and extract the kit's standard cells for the logic's netlist, and the picture's generator |
 | `benches/` | ngspice decks, one a bench |
-| `meas/` | measurements of the converter benches (raw reader, waveform figures, device stress) |
-| `tests/` | tests of the measurements (`tests/cases/` holds their inputs), the logic benches, planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, datasheet and notes on design failures |
+| `meas/` | measurements of the converter benches (raw reader, waveform figures, device stress, loss breakdown) |
+| `model/` | the behavioural model and its bench |
+| `scripts/` | netlist writers, the records of long runs, the README's results table |
+| `tests/` | tests of the measurements and scripts (`tests/cases/` holds their inputs), the logic benches, planted faults |
+| `signoff/` | the sign-off configurations, the locked limits, the benches and cells they share, and the pending list |
+| `long/` | the configuration of the runs outside CI |
+| `doc/` | design review, datasheet, records of long runs and notes on design failures |
 
 ## Simulation cost
 
-A whole-converter run costs about 11 to 13 CPU-minutes a simulated microsecond:
-`signoff sim` of `regulate` at tt (3 us, schematic, circuits of commit 55efd23) took 38
-CPU-minutes, and a copy of the `idle` deck cut to 0.7 us took 8 CPU-minutes, each in one
-ngspice thread on this machine while other runs shared its 8 cores. About two thirds of the devices
-are the logic's standard cells, and every PSP device is evaluated at every time point, so
-the cost hardly depends on how much of the logic is clocked.
+Every converter deck prints ngspice's `Total analysis time` (`rusage time`), which counts
+elapsed seconds, and `.ci/run` lists it for each run. Figures from the CI run of commit
+3ae7e1f (`.ci/run` on a clean clone, 8 cores, eight runs side by side, one ngspice thread
+a run, KLU), with the comparator extracted and the logic's cells extracted from the kit's
+layout; `startup` at slow stopped in that run (doc/notes/timestep-latch-outputs.md), so
+its figure is from the CI run of commit f6776e5, the same decks:
 
-`.ci/run` therefore takes about an hour and a half on 8 cores, three times the 30 minutes
-aimed at.
-The converter benches run at three corners, and the longest single run, `startup` (4.8 us),
-sets the end. The run that wrote the results above took 5640 s (94 minutes).
+| bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
+|---|---|---|---|
+| `regulate` | 2.1 us | 1016 / 1017 / 978 | 7.8 to 8.1 |
+| `loadstep` | 2.3 us | 837 / 882 / 830 | 6.0 to 6.4 |
+| `startup` | 3.4 us | 1335 / 1332 / 1337 | 6.5 to 6.6 |
+| `startup_zero_load` | 4.1 us | 1251 / 1217 / 1191 | 4.8 to 5.1 |
+| `idle` | 2.6 us | 887 at tt | 5.7 |
+| `comp_cal` | 0.76 us | 382 / 382 / 345 wall seconds a sample, mean of 12 | 7.6 to 8.4 |
+
+`comp_cal` prints no analysis time, so its figures are each run folder's wall time. The
+comparator's configuration (`comp_offset`, 36 extracted runs) starts once the converter's
+run has started `startup_zero_load`, at the lowest priority. The whole
+CI run took 74 minutes (4443 s), against the plan's 60 and the 120 that a landing has;
+`ci_time` in `signoff/pending` stays open until it is within 60. What was cut since the CI
+run of commit 14003e2 (100 minutes), and what is left, is in
+doc/notes/ci-solver-and-step.md; the cut before that, in doc/notes/ci-over-time.md.

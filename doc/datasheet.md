@@ -8,9 +8,11 @@ with the reference on every rising clock edge and fires the next unit in round-r
 when the output is low. The comparator cancels its own offset at enable with a 6-bit
 capacitive trim set by a SAR search.
 
-This is a first cut on transistors. Every figure here is a schematic simulation of the
-whole converter, with the control logic as the kit's standard-cell transistors. No layout
-exists yet, and several rows of the specification are not met (see Limitations).
+This is the second cut on transistors. Every figure here is a simulation of the whole
+converter with the control logic as the kit's standard-cell transistors and the drawn
+comparator as its extracted netlist (capacitance only); the other blocks are schematics
+with estimated wire loads. Several rows of the specification are not met (see
+Limitations).
 
 ## Pins
 
@@ -37,33 +39,60 @@ exists yet, and several rows of the specification are not met (see Limitations).
 
 ## Start-up
 
-When EN rises, the bias and the control supply VCTL come up within about 200 ns and the
-supply-good signal releases the logic from reset. The top-rail limiter raises VTOP to
-VOUT + VLIM with a soft start. The logic then waits 24 clocks, toggles units 1 and 3 so that
-the units sit in alternate phases, and calibrates the comparator with both inputs shorted to
-VREF. READY rises when the trim code is set, about 33 clocks after reset release, and
+When EN rises, the bias and the control supply VCTL (0.95 V) come up and the
+supply-good signal PG releases the logic from reset 320 to 500 ns later. The top-rail
+limiter raises VTOP to VOUT + VLIM with a soft start, and the start-up shunt sinks the
+charge that this pushes into VOUT, holding VOUT below the set point. The logic waits 24
+clocks, precharges every flying capacitor in phase 1, waits ten clocks while the limiter
+refills its reservoir, and calibrates the comparator with both inputs shorted to VREF.
+It then releases units 1 and 3 to phase 2, so that the units sit in alternate phases,
+and raises READY about 41 clocks after reset release. READY turns the shunt off and
 regulation starts. When EN falls, every unit returns to phase 2 and VTOP is tied to VOUT.
 
 ## Electrical characteristics
 
 The figures are in the results table of the README, which is written from the last
-`signoff run` and names it. The curves below come from the `regulate` bench at tt, a
-schematic simulation run with `signoff sim` on the circuits of commit 55efd23.
+`signoff run` and names it. The curves below come from the `regulate` bench at tt in
+the CI run of commit 14003e2 (`.ci/run` on a clean clone), with the comparator extracted
+from its layout and the logic's cells extracted from the kit's layout. The mean, the
+ripple and the efficiency are taken from 1.01 to 2.01 us, 0.5 us after READY.
 
 ![VOUT, VTOP and READY in the regulate bench at tt](img/regulate_tt.png)
 
 The picture is written by `scripts/plot_run.py` from the raw file of that run.
 
+## Layout
+
+The comparator with its trim array is drawn by layout/comparator.tcl in Magic: the input
+pair in a common-centroid row with dummies at both ends, the two trim arrays mirrored
+about the pair's axis, and the hold capacitors on both sides. It measures 15669 um2.
+
+![The drawn comparator](img/comparator_layout.png)
+
 ## Limitations
 
-- The converter does not start into its full load. With VOUT held at 0 V by the load,
-  the limiter sees no error and VTOP stays at ground.
-- The thin-oxide stress limit of 1.3 V is exceeded by the standard cells' floating stack
-  nodes, which rise about a quarter of VCTL above it.
-- At zero load the limiter refills its reservoir through VOUT after a sag, so VOUT rises
-  above the set point and stays there until the divider drains it.
-- The trim is set once at enable. A part that warms by 145 C after enable loses part of its
-  offset correction.
+The figures below are from the CI run of commit 14003e2 (`.ci/run` on a clean clone),
+with the comparator extracted from its layout, the logic's cells extracted from the
+kit's layout and the other blocks simulated from their SPICE netlists.
+
+- The zero-load input current is far above 40 uA. The drawn comparator draws 36 to 43 uA
+  from VCTL at 80 MHz (`comp_trim`: 38.95 / 36.46 / 43.35 uA at tt / slow / fast), and
+  the control supply and the limiter 16.9 and 16.6 uA at tt (`vctl_load`, `limiter_tran`).
+  `idle` printed no figure: no fire fell in its window.
+- The comparator's offset after calibration (`comp_cal`) is within 2 mV in every sample
+  at tt and slow, but exceeds it in 5 of 12 samples at fast (largest 3.21 mV), and one
+  fast sample lies outside the bench's +-4 mV range: the largest trim step is 2.4 mV at
+  fast, and the evaluation kick on the divider tap is not seen by the calibration.
+- At zero load the output reaches 0.956 V at fast (0.953 V at tt), above the 0.95 V band:
+  the last fire after READY leaves it one packet above the set point.
+- The comparator decides in 3.46 ns at slow, against 3 ns planned.
+- The limiter's release peak (1.20 to 1.28 V) and its sag on a train of packets exceed
+  their budgets, and it draws 13 to 17 uA at zero demand.
+- At slow the logic's two-high stacks are kicked past the thin-oxide rating before
+  READY: 1.40 V at the clock gate's stack in `regulate` and `loadstep`, 1.33 V in an
+  XNOR cell in `startup`.
+- The trim is set once at enable. A part that warms by 145 C after enable loses part of
+  its offset correction.
 - 1/3 mode is not built.
 
 The full list, with figures, is `signoff/pending`.

@@ -2,8 +2,33 @@
 
 `startup` gave no figure at any corner: at slow VTOP stayed at 0 V from enable to the end of the run, while VCTL rose, READY rose at 0.56 us and the units toggled, so VOUT never left 0 V.
 
-A limiter-only deck run outside the benches (bias, vctl and limiter, VIN ramped to the corner's supply, EN at 0.5 us, 500 pF on VOUT) shows the cause. With 900 ohm from VOUT to ground, VTOP stays below 20 mV at tt and slow, with the first and with the second limiter cut. With 9 kohm VTOP rises to about 1.7 V, and with no load to about 1.95 V. The limiter therefore cannot start while the 1 mA load holds VOUT at 0 V.
+A limiter-only deck (bias, vctl and limiter, 500 pF on VOUT, EN at 0.5 us) showed the cause. With 900 ohm from VOUT to ground VTOP stayed below 20 mV at tt and slow. The sense string carried a fixed current from VTOP to a sink at ground, so its tap XS sat VLIM below VTOP only while that was above ground. With VTOP and VOUT both near 0 V the sink saturated, XS rested on ground beside VOUT, and the error amplifier saw no error.
 
-The same run, with the limiter's inner nodes written out, shows why. The sense string carries a fixed current from VTOP, so its tap XS sits VLIM below VTOP only while that is above ground. With VTOP and VOUT both near 0 V the sink saturates, XS rests on ground beside VOUT, and the error amplifier sees no error. The amplifier output settles near 1.15 V, the gate near 1.8 V, and the pass carries almost nothing. Without a load, leakage lifts VOUT a little and the loop then pulls itself up.
+## Fix
 
-Not fixed in this cut. The error signal must stay valid down to VOUT = 0 V (a level shift of both amplifier inputs, or a start-up path that turns the pass on while VTOP - VOUT is far below VLIM), and the limiter's own benches need a start into a 900 ohm load.
+Every amplifier now compares a string node with a node VS that sits 0.15 V above VOUT. VS is made by 0.5 uA from the limiter's VREF current through 300 kohm of rppd to VOUT, so the shift follows VREF and the resistor ratio like VLIM itself. The string ends at XS with its sink, and VLIM is the string drop plus the shift.
+
+| node | level at balance | used by |
+|---|---|---|
+| XS | VTOP - 0.97 V = VOUT + 0.15 V | error amplifier, clamp driver |
+| XUP | XS + 40 mV | sag detector |
+| VS | VOUT + 0.15 V | error amplifier, sag detector |
+| VS40 | VS + 40 mV | clamp driver |
+
+At VTOP = VOUT = 0 the sink still rests XS on ground, but VS is 0.15 V higher, so the amplifier sees the full error and turns the pass on. The shift pushes 0.5 uA into VOUT at zero demand (`limiter_ac` gives 581 nA into VOUT at tt, shift included), which is a quarter of the divider current.
+
+The bench `limiter_start` starts the limiter from VTOP = VOUT = 0 with 500 pF and 900 ohm, then with 500 pF and a 1 mA current sink, and gives the later of the two times from EN until VTOP - VOUT stays within 2 % of its value at 2.5 to 3 us.
+
+| corner | t_start_us | vlim_peak_start_v | limit |
+|---|---|---|---|
+| tt | 0.399 | 1.091 | at most 0.5 us |
+| slow | 0.451 | 1.078 | |
+| fast | 0.824 | 1.148 | |
+
+These are the figures of `signoff sim signoff/whetcap.toml limiter_start` at each corner on the schematic. Three further changes were needed on the way (limiter-sink-compliance, limiter-soft-start-overshoot).
+
+## Open at the fast corner
+
+At the fast corner VTOP - VOUT rises past VLIM at the end of the ramp and rests at the clamp threshold, 40 mV above VLIM, for about 300 ns before the clamp driver pulls it into the band. The 2 % band is narrower than the 40 mV between VLIM and the clamp threshold, so the start time at fast depends on how fast the clamp driver pulls a small excess down. With the clamp driver at its former tail (limiter-quiescent-current) the start at fast took 0.687 us. A sag detector that pulls the pass gate through a 2/4 um NMOS instead of pulling the integrator (limiter-only start deck at fast) gave 0.557 us and 0.619 us, still above the row, and raised the 0 to 3 mA sag at tt from 0.25 V to 0.34 V (`limiter_tran` deck run outside signoff), so it was not kept.
+
+The start at fast was not changed in the third revision. `signoff sim signoff/whetcap.toml limiter_start --corner fast` gave 0.824 us again, with the settled VTOP - VOUT at 1.029 V (900 ohm) and 1.073 V (1 mA), below the 1.12 to 1.15 V window of VLIM.

@@ -51,6 +51,14 @@ STEP_TIMES := 1.802u 1.80513u 1.80825u 1.81138u 1.902u 1.90513u 1.90825u 1.91138
 
 .PHONY: idle-check crossings slow-hot loadstep-sweep startup-scrambled loss-breakdown
 
+# each block's shortest bench, and the converter's regulate, at the crossings of the
+# specification's ranges that no locked corner names
+crossings: setup all
+	mkdir -p doc/records
+	$(RECORD) --title "Crossings of the operating ranges" --output doc/records/crossings.md \
+	    --note "Corners: slow and cold at 2.3 V, fast and hot at 2.1 V, and slow transistors with fast passives and the reverse (long/whetcap_long.toml)." \
+	    $(foreach c,$(CROSSINGS),$(foreach b,$(BLOCK_BENCHES),$(LONG):$(b):$(c)))
+
 # the top netlist with ammeters, for the loss breakdown
 build/whetcap_metered.spice: spice/whetcap.spice scripts/meter_netlist.py
 	$(PYTHON) scripts/meter_netlist.py spice/whetcap.spice > $@.tmp && mv $@.tmp $@

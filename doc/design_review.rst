@@ -117,7 +117,10 @@ Findings of the project
      - ``vctl`` has a supply-good output PG, which holds ``ctrl`` in asynchronous reset
        with EN.
      - ``logic_reset``, ``startup``
-     - yes; the run from scrambled flip-flop states is pending
+     - yes; the run from scrambled flip-flop states (``make startup-scrambled``,
+       2026-12-24) raised READY at 0.947 us but showed 1.598 V on a flying inverter
+       before PG and then stopped with the time-step collapse (pending
+       ``startup_scrambled``)
    * - P3
      - The plan's 0.76 mm2 of cap_cmim is over four times the kit's recommended total
        MIM area per chip (rule MIM.gR, 0.175 mm2).
@@ -184,8 +187,9 @@ Findings of the project
      - The logic swaps the order within each pair of units on alternate rounds
        (0,1,2,3 then 1,0,3,2), so phase-1 and phase-2 toggles strictly alternate.
      - ``logic_tb`` (the order), ``undershoot`` (one step instant)
-     - yes; stepping at several clock phases and pointer positions is pending
-       (``loadstep_phases``)
+     - yes; ``make loadstep-sweep`` (2026-12-24) found the worst instant at the second
+       pointer position, 46.6 mV at tt against 26 mV where CI steps; CI keeps its
+       instant because the worst one stops at slow (pending ``loadstep_worst_instant``)
    * - P10
      - The trim is found once, at enable. A capacitive trim cancels an input voltage
        that scales with n kT/q, while the threshold mismatch that it cancels hardly
@@ -346,13 +350,15 @@ their runs.
        and other converter runs stopped the same way between 0.3 and 2.9 us.
      - high
      - The last accepted steps were 200 ps apart while the StrongARM's latch outputs
-       regenerated, and no retry converged (note timestep-latch-outputs). OUTP and OUTN
-       got estimated wire loads of 2 fF, and the simulation options tighten the
-       truncation error (trtol 1) so that the step control also follows the standard
-       cells' inner latches, where a later run stopped the same way. The supply network
-       is unchanged.
+       regenerated, and no retry converged (note timestep-latch-outputs). The
+       comparator is now drawn and extracted and the logic's cells are extracted from
+       the kit's layout, so every inner net carries its wiring; the benches run at the
+       default reltol and trtol with the step capped at 0.2 ns. The collapse itself is
+       not mended: with a 0.5 or 1 ns cap ``regulate`` at tt still stops at 640.65 ns,
+       and a charge tolerance of 1e-15 C passes it at 1.5 times the CPU time (note
+       ci-solver-and-step). The supply network is unchanged.
      - every converter bench at tt, slow and fast
-     - yes
+     - yes, with the 0.2 ns cap
    * - 11
      - 0.5 us of ``regulate`` took 192 to 354 s, and CI 94 of the 120 minutes.
      - low
@@ -368,14 +374,16 @@ their runs.
        also at ss and 105 C; ``make slow-hot`` runs ``regulate`` there at 900 and
        677 ohm (1.3 mA at 0.88 V).
      - ``limiter_capability``, doc/records/slow_hot.md
-     - capability row yes; the record is a make target
+     - capability row yes; the record ran on 2026-12-24 (commit 8226232) and misses:
+       0.8487 V at ss and 105 C with 677 ohm (pending ``output_capability_slow_hot``)
    * - 13
      - At tt the input current was 91 uA beyond the 2:1 bound against 55 uA planned.
      - medium
      - A metered copy of the top netlist (scripts/meter_netlist.py) and ``make
        loss-breakdown`` split the input current by block.
      - doc/records/loss_breakdown.md
-     - make target
+     - make target; its run of 2026-12-24 stopped at 0.428 us with the time-step
+       collapse (pending ``loss_breakdown``)
    * - 14
      - VOUT dipped about 20 mV every 250 ns at tt.
      - medium
@@ -537,3 +545,22 @@ asked; each was measured before the CI run of commit 14003e2, which took 100 min
   sequence clock gate (1.403 V at about 140 ns, before READY) and an XNOR2 (1.333 V at
   548 ns); both are two-high stacks inside kit cells, so keeping three-high stacks out
   of the mapping is not enough, and the stress rows stay open.
+
+Changes for the CI budget after commit 14003e2
+----------------------------------------------
+
+The landing of the following commit still ran over its 120 minutes. The changes below
+again touch only the simulation options, the benches' step caps, the netlist writers and
+the CI schedule, so no fresh reviewer was asked; each is measured in note
+ci-solver-and-step.
+
+- Both configurations ask ngspice for KLU in place of Sparse 1.3: the same time points
+  and figures for 11 to 19 % less CPU time (the model's comparator deck keeps Sparse 1.3,
+  since ngspice has no .noise with KLU).
+- ``comp_cal`` caps its step at 0.2 ns instead of 0.1 ns at reltol 1e-4, with the same
+  codes and offsets on four samples and on two fast samples the same as reltol 1e-5.
+- ``.ci/run`` starts the comparator's configuration at the lowest priority once the
+  converter's has started ``startup_zero_load``, its last long bench.
+- scripts/stdcell_netlist.py writes each extracted cell's capacitors in a sorted order,
+  so that every build gives the same netlist and a run's outcome repeats.
+

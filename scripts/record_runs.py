@@ -23,6 +23,9 @@ def parse(text, bench, corner):
     for line in text.splitlines():
         match = FIGURES.match(line.strip())
         if match and match.group(1) == bench and match.group(2) == corner:
+            if match.group(3).startswith("ngspice:"):
+                # a simulator error under the run's name, kept below with the errors
+                continue
             for item in match.group(3).split(", "):
                 name, _, value = item.partition("=")
                 if not name or not value:

@@ -31,6 +31,18 @@ def test_parse_keeps_simulator_errors():
     assert "Timestep too small" in errors[0]
 
 
+def test_parse_simulator_error_is_not_a_figure():
+    # the whole line as `signoff sim` prints it for a run that stopped
+    text = ('regulate fast_hot_low: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.77751e-07, '
+            'timestep = 2.5e-22: trouble with node "vin_l", tran simulation(s) aborted and 1 more; '
+            'see build/records/x/run.log\n'
+            "row vout_avg, not measured: 1 of 1 runs gave no value: at fast_hot_low\n")
+    figures, rows, errors = record_runs.parse(text, "regulate", "fast_hot_low")
+    assert figures == {}
+    assert rows[0][:2] == ("vout_avg", "not measured")
+    assert len(errors) == 1 and "Timestep too small; time = 7.77751e-07" in errors[0]
+
+
 def test_parse_other_corner_is_not_taken():
     with pytest.raises(record_runs.RecordError):
         record_runs.parse("comp_trim fast: a=1\n", "comp_trim", "slow")

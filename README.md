@@ -150,6 +150,12 @@ at once.
 | `make idle-check` | the 40 us zero-load run against the short decomposition of `idle` |
 | `make layout-png` | the picture of the drawn comparator in doc/img/ |
 
+`make crossings`, `slow-hot`, `loadstep-sweep` and `startup-scrambled` ran on 2026-12-24
+at commit 8226232, and their records are in doc/records/, failures included. Five of their
+16 whole-converter runs stopped with "Timestep too small", and so did the run of `make
+loss-breakdown`, which therefore wrote no record (note timestep-collapse-outside-ci).
+`make idle-check` has not been run. What the records leave open is in `signoff/pending`.
+
 ## Repository
 
 | path | contents |

@@ -73,6 +73,29 @@ Findings:
   builds' logic netlists differed in the order of their capacitors (note
   timestep-latch-outputs), which is now fixed by sorting them.
 
+## Solver options against the collapse (2026-12-24)
+
+Copies of the `signoff sim` deck of `regulate` at tt (commit b6b75dc, KLU, default
+reltol), run by hand in /tmp to 1 us, six side by side with one ngspice thread each:
+
+| run | step cap | option | result | CPU s |
+|---|---|---|---|---|
+| reference | 0.2 ns | none | reached 1 us | 383 |
+| A | 0.5 ns | none | "timestep too small" at 640.654 ns, vin_l | 226 to there |
+| B | 0.5 ns | itl4=100 | the same stop at the same instant | 228 to there |
+| E | 0.5 ns | chgtol=1e-15 | reached 1 us | 590 |
+| D, F | 0.5 and 1 ns | chgtol=1e-16 | stopped by hand after 7 minutes, slower than E | |
+
+Up to its stop, A ran at about 350 CPU seconds a simulated microsecond against 383 for
+the reference, so a larger step cap saves under a tenth of the time in a regulating
+bench. Ten times as many Newton iterations a step (B) do not move the stop, so the
+failure is not a slow convergence: once a step has crossed the regeneration, the next
+point fails at any step size, as if the charges stored with the last accepted point no
+longer matched its voltages. A charge tolerance below the default 1e-14 C (E) lets the
+step control see the femtofarad nodes of the latch, and the run passes, but it costs half
+as much again as the 0.2 ns cap. The cap stays at 0.2 ns; the mend in the circuit that
+finding 10 asks for is still open.
+
 Not run: the other 32 samples of `comp_cal` with the 0.2 ns cap outside CI; CI runs all
 36 and its figures stand in the README. What the CI run that follows took is in the
 README's Simulation cost section.

@@ -383,7 +383,8 @@ their runs.
        loss-breakdown`` split the input current by block.
      - doc/records/loss_breakdown.md
      - make target; its run of 2026-12-24 stopped at 0.428 us with the time-step
-       collapse (pending ``loss_breakdown``)
+       collapse, and the record comes from a copy of the deck run by hand with
+       chgtol 1e-15: 107 uA beyond the 2:1 bound at tt (pending ``loss_breakdown``)
    * - 14
      - VOUT dipped about 20 mV every 250 ns at tt.
      - medium

@@ -35,13 +35,13 @@ schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: s
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
-From the CI run of commit 14003e2 (.ci/run on a clean clone, 2026-12-23).
+From the CI run of commit 7caec96 (.ci/run on a clean clone, 2026-12-24).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main function at typical: output mean within 20 mV of 0.9 V at 1 mA | at least 0.88, at most 0.92 | 0.89813 | V | tt | 0.89813 | 0.89813 | met on the schematic |
 | Output voltage averaged over the ripple, within 20 mV of 0.9 V at 1 mA (main function at every corner) | at least 0.88, at most 0.92 | 0.89497 | V | fast | 0.89497 | 0.89814 | met on the schematic |
-| Output ripple, peak to peak, at 1 mA | at most 50 | 38.484 | mV | fast | 14.181 | 38.484 | met on the schematic |
+| Output ripple, peak to peak, at 1 mA | at most 50 | 38.485 | mV | fast | 14.181 | 38.485 | met on the schematic |
 | Efficiency at 0.9 V and 1 mA, all input current counted | at least 60 | 61.026 | % | fast | 61.026 | 68.193 | met on the schematic |
 | Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device while regulating at 1 mA | at most 1.3 | 1.4033 | V | slow | 1.2598 | 1.4033 | missed on the schematic |
 | Undershoot below the pre-step minimum, 0.1 to 1 mA load step with a 10 ns edge | at most 60 | 47.636 | mV | tt | 19.826 | 47.636 | met on the schematic |
@@ -51,7 +51,7 @@ From the CI run of commit 14003e2 (.ci/run on a clean clone, 2026-12-23).
 | Input current at zero load, regulating | at most 40 |  | uA |  |  |  | not measured |
 | Comparator offset after calibration, referred to its input, every sample of a fixed-seed mismatch run | at most 2 |  | mV |  |  |  | not measured |
 | Comparator offset before calibration (reported, no limit) | no limit | 3.993 | mV | tt sample 1 | 0.693 | 10.593 | measured on the schematic (stretch) |
-| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 45.852 | deg | fast | 45.852 | 69.61 | met on the schematic |
+| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 45.84 | deg | fast | 45.84 | 69.59 | met on the schematic |
 | The self-biased reference leaves its zero-current state from an all-zero start (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model mean output error against the transistors' at the same corner | at most 5 |  | mV |  |  |  | not measured |
 | Self-checking bench of the control logic around its reference model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -65,7 +65,12 @@ From the CI run of commit 14003e2 (.ci/run on a clean clone, 2026-12-23).
 | Worst hold slack at the fast corner, 5% derate | at least 0 | 0.16 | ns | tt | 0.16 | 0.16 | met |
 | Efficiency at typical and 2.2 V (stretch) | at least 75 | 65.522 | % | tt | 65.522 | 65.522 | missed on the schematic (stretch) |
 | Regulation at 0.6 V in 1/3 mode at 1 mA (stretch) | at least 0.58, at most 0.62 |  | V |  |  |  | not measured (stretch) |
-| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.06 | MHz | fast | 2.06 | 2.4997 | met on the schematic |
+| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through start-up, disable and restart at zero load | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| From enable to the output first in band after READY, at zero load, both enables | at most 2 | 1.0213 | us | slow | 0.79212 | 1.0213 | met on the schematic |
+| Lowest output once it has reached 0.88 V, at zero load, both enables | at least 0.88 | 0.88 | V | tt | 0.88 | 0.88 | met on the schematic |
+| Highest output once it has reached 0.88 V, at zero load, both enables | at most 0.95 | 0.95562 | V | fast | 0.94808 | 0.95562 | missed on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the zero-load start, disable and restart | at most 1.3 | 1.3311 | V | slow | 1.2732 | 1.3311 | missed on the schematic |
+| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.0605 | MHz | fast | 2.0605 | 2.5007 | met on the schematic |
 | Largest VTOP - VOUT while enabled, soft start and demand steps included | at most 1.21 | 1.28 | V | fast | 1.1998 | 1.28 | missed on the schematic |
 | Largest sag of VTOP - VOUT for demand steps of 0 to 3 mA and 0.05 to 0.5 mA | at most 0.1 | 0.30323 | V | slow | 0.24922 | 0.30323 | missed on the schematic |
 | Sag of VTOP - VOUT at the start of each packet, 0.05 to 0.5 mA train of 20 pC packets | at most 25 | 60.131 | mV | fast | 17.991 | 60.131 | missed on the schematic |
@@ -77,25 +82,20 @@ From the CI run of commit 14003e2 (.ci/run on a clean clone, 2026-12-23).
 | Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, while regulating at 1 mA | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through the load step | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, from enable through start-up, disable and restart at 1 mA | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through start-up, disable and restart at zero load | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| From enable to the output first in band after READY, at zero load, both enables | at most 2 | 1.0213 | us | slow | 0.79212 | 1.0213 | met on the schematic |
-| Lowest output once it has reached 0.88 V, at zero load, both enables | at least 0.88 | 0.88 | V | tt | 0.88 | 0.88 | met on the schematic |
-| Highest output once it has reached 0.88 V, at zero load, both enables | at most 0.95 | 0.95562 | V | fast | 0.94808 | 0.95562 | missed on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the zero-load start, disable and restart | at most 1.3 | 1.3311 | V | slow | 1.2732 | 1.3311 | missed on the schematic |
 | Output held below the set point while 3 mA of start-up charge flows in | at most 0.9 | 0.88421 | V | fast | 0.88121 | 0.88421 | met on the schematic |
 | Output at READY, 300 ns after the inflow stops (architecture: released at about 0.87 V) | at least 0.82 | 0.83185 | V | tt | 0.83185 | 0.88629 | met on the schematic |
 | Output at READY, below the set point so that regulation starts with a fire | at most 0.9 | 0.88629 | V | fast | 0.83185 | 0.88629 | met on the schematic |
-| Shunt current from VOUT while READY is high or EN is low | at most 100 | 0.37884 | nA | fast | 0.036253 | 0.37884 | met on the schematic |
+| Shunt current from VOUT while READY is high or EN is low | at most 100 | 0.37884 | nA | fast | 0.036251 | 0.37884 | met on the schematic |
 | Shunt current from VIN while READY is high | at most 100 | 80.581 | nA | fast | 31.342 | 80.581 | met on the schematic |
 | Lowest VCTL while PG is high, zero to full control load, disable and restart | at least 0.92 | 0.92525 | V | fast | 0.92525 | 0.93235 | met on the schematic |
 | Highest VCTL over the whole run, start-up, load steps, disable and restart | at most 0.975 | 0.97096 | V | fast | 0.96676 | 0.97096 | met on the schematic |
 | Highest PG while EN is low, 0.4 us after the disable edge | at most 0.1 | 0.00022599 | V | fast | 0.00016987 | 0.00022599 | met on the schematic |
-| Phase margin of the control supply's loop at 0, 12 and 37 uA | at least 45 | 59.605 | deg | fast | 59.605 | 65.119 | met on the schematic |
+| Phase margin of the control supply's loop at 0, 12 and 37 uA | at least 45 | 59.651 | deg | fast | 59.651 | 65.103 | met on the schematic |
 | Largest threshold change for one trim step (architecture: at most 2 mV, binding at fast) | at most 2 | 2.4 | mV | fast | 0.9 | 2.4 | missed |
 | Smallest threshold change for one trim step; negative would be a non-monotonic trim | at least 0 | 0.29063 | mV | slow | 0.29063 | 1.65 | met |
 | Threshold shift from code 32 to code 0 (architecture: at least 20 mV, binding at slow) | at least 20 | 22.5 | mV | slow | 22.5 | 58.5 | met |
 | Threshold shift from code 32 to code 63 (architecture: at least 20 mV the other way) | at most -20 | -21 | mV | slow | -55.5 | -21 | met |
-| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 3.4622 | ns | slow | 1.6956 | 3.4622 | missed |
+| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 3.4623 | ns | slow | 1.6956 | 3.4623 | missed |
 <!-- end of results -->
 
 Rows with a figure missing at some corner or sample show no worst value in the table
@@ -104,7 +104,7 @@ above. In the same run the benches printed (post and run logs):
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | `idle.iin_ua` (uA) | no figure (1) | | | 40 |
-| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 1.71 | 1.21 | 3.21, 11 of 12 samples (2) | 2 |
+| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 1.71 | 1.21 | 3.21, 11 of 12 samples, 6 over 2 mV (2) | 2 |
 | `startup_zero_load.t_reach_us` (us) | 0.849 | 1.021 | 0.792 | 2 |
 | `startup_zero_load.vout_band_max_v` (V) | 0.953 | 0.948 | 0.956 | 0.95 |
 
@@ -153,7 +153,94 @@ at once.
 `make crossings`, `slow-hot`, `loadstep-sweep` and `startup-scrambled` ran on 2026-12-24
 at commit 8226232, and their records are in doc/records/, failures included. Five of their
 16 whole-converter runs stopped with "Timestep too small", and so did the run of `make
-loss-breakdown`, which therefore wrote no record (note timestep-collapse-outside-ci).
+loss-breakdown`; its record comes from a copy of that deck run by hand with a tighter
+charge tolerance, as it says (note timestep-collapse-outside-ci).
+`make idle-check` has not been run. What the records leave open is in `signoff/pending`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `spice/` | one block a file: `sc_cell`, `ls_up`, `noc`, `comparator`, `divider`, `limiter`, `vctl`, `bias`, `shunt`, and the parents `sc_unit` and `whetcap` |
+| `rtl/` | the control logic `ctrl` in SystemVerilog and its make rules |
+| `layout/` | the Magic scripts that draw the comparator and extract the kit's standard cells for the logic's netlist, and the picture's generator |
+| `benches/` | ngspice decks, one a bench |
+| `meas/` | measurements of the converter benches (raw reader, waveform figures, device stress, loss breakdown) |
+| `model/` | the behavioural model and its bench |
+| `scripts/` | netlist writers, the records of long runs, the README's results table |
+| `tests/` | tests of the measurements and scripts (`tests/cases/` holds their inputs), the logic benches, planted faults |
+| `signoff/` | the sign-off configurations, the locked limits, the benches and cells they share, and the pending list |
+| `long/` | the configuration of the runs outside CI |
+| `doc/` | design review, datasheet, records of long runs and notes on design failures |
+
+## Simulation cost
+
+Every converter deck prints ngspice's `Total analysis time` (`rusage time`), which counts
+elapsed seconds, and `.ci/run` lists it for each run. Figures from the CI run of commit
+7caec96 (`.ci/run` on a clean clone, 8 cores, eight runs side by side, one ngspice thread
+a run, KLU), with the comparator extracted and the logic's cells extracted from the kit's
+layout:
+
+| bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
+|---|---|---|---|
+| `regulate` | 2.1 us | 882 / 875 / 830 | 6.6 to 7.0 |
+| `loadstep` | 2.3 us | 731 / 754 / 725 | 5.3 to 5.5 |
+| `startup` | 3.4 us | 1128 / 1107 / 1220 | 5.4 to 6.0 |
+| `startup_zero_load` | 4.1 us | 1189 / 1177 / 1147 | 4.7 to 4.8 |
+| `idle` | 2.6 us | 733 at tt | 4.7 |
+| `comp_cal` | 0.76 us | 332 / 349 / 312 wall seconds a sample, mean of 12 | 6.8 to 7.7 |
+
+`comp_cal` prints no analysis time, so its figures are each run folder's wall time. The
+converter's configuration started `startup_zero_load` 43 minutes into its run, after
+`comp_cal`'s 36 samples, the model bench and the logic's commands; the comparator's
+configuration (`comp_offset`, 36 extracted runs) starts then, at the lowest priority.
+The whole CI run took 69 minutes (4130 s), against the plan's 60 and the 120 that a
+landing has; `ci_time` in `signoff/pending` stays open until it is within 60. What was cut
+before, and what is left, is in doc/notes/ci-solver-and-step.md and
+doc/notes/ci-over-time.md.
+
+## Getting started
+
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice,
+Yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`,
+Magic, Netgen and KLayout for the drawn comparator, Python 3 with pip, and the sign-off
+command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that what failed is on the pending list, `signoff/pending`.
+
+Two commands do all set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make regulate` | installs the Python packages, builds the logic netlist and the comparator's layout and runs the main job, the `regulate` bench at tt, printing its figures |
+| `make test` | installs the Python packages, builds, and runs the tests of the measurements and scripts |
+
+`.ci/run` does the same set-up, then runs `signoff run` on every configuration in
+`signoff/` (`whetcap.toml` of kind models for the converter, `comparator.toml` of kind
+analog for the drawn comparator), prints the CPU time of every simulation and prints
+`signoff/pending`.
+
+## Runs outside CI
+
+These make targets run `signoff sim` on `long/whetcap_long.toml`, which adds corners for
+the crossings of the specification's ranges and for slow transistors at 105 C, and write
+their results to `doc/records/` (scripts/record_runs.py). `JOBS=N` sets how many runs go
+at once.
+
+| target | what it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at slow and cold at 2.3 V, fast and hot at 2.1 V, and with the passives at the other end from the transistors |
+| `make slow-hot` | `regulate` at ss and 105 C, at 900 ohm and at 677 ohm (1.3 mA at 0.88 V) |
+| `make loadstep-sweep` | `loadstep` at eight step instants (four clock phases at two round-robin positions) |
+| `make startup-scrambled` | `startup` from scrambled flip-flop and clock-gate latch states |
+| `make loss-breakdown` | `regulate` with an ammeter on every block's supply pins, and the input current split by block |
+| `make idle-check` | the 40 us zero-load run against the short decomposition of `idle` |
+| `make layout-png` | the picture of the drawn comparator in doc/img/ |
+
+`make crossings`, `slow-hot`, `loadstep-sweep` and `startup-scrambled` ran on 2026-12-24
+at commit 8226232, and their records are in doc/records/, failures included. Five of their
+16 whole-converter runs stopped with "Timestep too small", and so did the run of `make
+loss-breakdown`; its record comes from a copy of that deck run by hand with a tighter
+charge tolerance, as it says (note timestep-collapse-outside-ci).
 `make idle-check` has not been run. What the records leave open is in `signoff/pending`.
 
 ## Repository

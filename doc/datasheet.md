@@ -71,7 +71,8 @@ about the pair's axis, and the hold capacitors on both sides. It measures 15669 
 
 ## Limitations
 
-The figures below are from the CI run of commit 14003e2 (`.ci/run` on a clean clone),
+The figures below are from the CI runs of commits 14003e2 and 7caec96 (`.ci/run` on a clean
+clone, the same figures),
 with the comparator extracted from its layout, the logic's cells extracted from the
 kit's layout and the other blocks simulated from their SPICE netlists.
 
@@ -80,7 +81,7 @@ kit's layout and the other blocks simulated from their SPICE netlists.
   the control supply and the limiter 16.9 and 16.6 uA at tt (`vctl_load`, `limiter_tran`).
   `idle` printed no figure: no fire fell in its window.
 - The comparator's offset after calibration (`comp_cal`) is within 2 mV in every sample
-  at tt and slow, but exceeds it in 5 of 12 samples at fast (largest 3.21 mV), and one
+  at tt and slow, but exceeds it in 6 of 12 samples at fast (largest 3.21 mV), and one
   fast sample lies outside the bench's +-4 mV range: the largest trim step is 2.4 mV at
   fast, and the evaluation kick on the divider tap is not seen by the calibration.
 - At zero load the output reaches 0.956 V at fast (0.953 V at tt), above the 0.95 V band:
@@ -91,6 +92,13 @@ kit's layout and the other blocks simulated from their SPICE netlists.
 - At slow the logic's two-high stacks are kicked past the thin-oxide rating before
   READY: 1.40 V at the clock gate's stack in `regulate` and `loadstep`, 1.33 V in an
   XNOR cell in `startup`.
+- Outside the locked corners (records of 2026-12-24, commit 8226232, doc/records/): at
+  ss and 105 C the output averages 0.849 V with 677 ohm (1.3 mA at 0.88 V), below
+  0.88 V; at ss, -40 C and 2.3 V the efficiency is 54.5 %; a start from scrambled
+  flip-flop states put 1.6 V on a flying inverter before PG.
+- The simulations of the whole converter stop with "Timestep too small" in about one run
+  in three outside CI (note timestep-collapse-outside-ci); the figures here come from
+  runs that reached their end.
 - The trim is set once at enable. A part that warms by 145 C after enable loses part of
   its offset correction.
 - 1/3 mode is not built.

@@ -73,6 +73,12 @@ Findings:
   builds' logic netlists differed in the order of their capacitors (note
   timestep-latch-outputs), which is now fixed by sorting them.
 
+- Commit 7caec96 (the same decks and schedule, capacitors sorted): 69 minutes (4130 s),
+  both configurations SIGNOFF OPEN, no converter run stopped, and every figure compared
+  (the stress, limiter, trim, decision, zero-load and offset rows) equal to the CI run of
+  commit 14003e2. `startup_zero_load` started 43 minutes into the converter's run, after
+  `comp_cal`, the model bench and the logic's commands.
+
 ## Solver options against the collapse (2026-12-24)
 
 Copies of the `signoff sim` deck of `regulate` at tt (commit b6b75dc, KLU, default

@@ -49,7 +49,7 @@ CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
 BLOCK_BENCHES := bias_startup vctl_load limiter_tran shunt_tran comp_trim regulate
 STEP_TIMES := 1.802u 1.80513u 1.80825u 1.81138u 1.902u 1.90513u 1.90825u 1.91138u
 
-.PHONY: idle-check crossings slow-hot loadstep-sweep startup-scrambled loss-breakdown
+.PHONY: idle-check crossings slow-hot loadstep-sweep startup-scrambled loss-breakdown ripple-long
 
 # each block's shortest bench, and the converter's regulate, at the crossings of the
 # specification's ranges that no locked corner names
@@ -58,6 +58,16 @@ crossings: setup all
 	$(RECORD) --title "Crossings of the operating ranges" --output doc/records/crossings.md \
 	    --note "Corners: slow and cold at 2.3 V, fast and hot at 2.1 V, and slow transistors with fast passives and the reverse (long/whetcap_long.toml)." \
 	    $(foreach c,$(CROSSINGS),$(foreach b,$(BLOCK_BENCHES),$(LONG):$(b):$(c)))
+
+# the ripple over 4 us of regulation from an enable edge, long enough for the loop's
+# widest steady pattern, at typical and at the crossings where it was found
+RIPPLE_CORNERS := tt slow_cold_high fast_cold_high slow fast
+
+ripple-long: setup all
+	mkdir -p doc/records
+	$(RECORD) --title "Ripple over 4 us of regulation" --output doc/records/ripple_long.md \
+	    --note "Each run starts from an enable edge with a 1 mA sink and takes the ripple from 0.5 to 4.5 us after READY (long/whetcap_long.toml)." \
+	    $(foreach c,$(RIPPLE_CORNERS),$(LONG):regulate_long:$(c))
 
 # the top netlist with ammeters, for the loss breakdown
 build/whetcap_metered.spice: spice/whetcap.spice scripts/meter_netlist.py

@@ -116,6 +116,11 @@ def regulate(folder, raw_name, settle=500e-9, window=1e-6):
     }
 
 
+def regulate_long(folder, raw_name):
+    """The regulate figures over 4 us, long enough to hold the loop's bursts."""
+    return regulate(folder, raw_name, settle=500e-9, window=4e-6)
+
+
 def loadstep(folder, raw_name, t_step):
     plot = _load(folder, raw_name)
 
@@ -214,7 +219,7 @@ def evaluate(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meas.post")
-    parser.add_argument("bench", choices=["regulate", "loadstep", "startup", "startup_zero_load", "idle"])
+    parser.add_argument("bench", choices=["regulate", "regulate_long", "loadstep", "startup", "startup_zero_load", "idle"])
     parser.add_argument("--step", type=float, help="load step time, s (default: the deck's tstep)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--raw", help="raw file name in the folder, if not BENCH.raw")

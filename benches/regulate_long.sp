@@ -8,10 +8,6 @@ Vsense vout ld 0
 Bload ld 0 I = 1m * min(1, max(0, v(ld) / 0.2))
 .save i(vsense)
 
-* a tighter charge tolerance, since with the CI options this run stopped with
-* "Timestep too small" at 2.5 us at tt (note timestep-collapse-outside-ci)
-.option chgtol=1e-15
-
 .control
 set num_threads=1
 tran 1n 5.8u 0 0.2n

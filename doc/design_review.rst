@@ -234,6 +234,13 @@ Findings of the project
        for the next issue.
      - ``regulate``, ``loadstep``, ``comp_cal`` at slow and fast
      - yes (no figure at slow, pending)
+   * - P14
+     - At 2.3 V and -40 C, bursts that begin with a phase-1 toggle hold a 52 to 62 mV
+       limit cycle over 4 us.
+     - high
+     - Not fixed; three attempts in note ripple-limit-cycle.
+     - ``ripple_long`` (``make ripple-long``)
+     - no (outside CI, pending)
 
 Review of the changed plan
 --------------------------

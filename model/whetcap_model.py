@@ -207,19 +207,6 @@ class Result:
         return float(self.fires[clocks, 1].mean())
 
 
-def next_unit(pointer, resume, skipped):
-    """The unit a fire toggles, with the pointer and the held-back unit after it.
-
-    Odd pointers send a unit to phase 1. After a skip the pair's phase-2 toggle goes
-    first, and the phase-1 toggle that it passed over follows on the next fire.
-    """
-    if resume is not None:
-        return resume, (pointer + 2) % len(ORDER), None
-    if skipped and pointer % 2 == 1:
-        return ORDER[(pointer + 1) % len(ORDER)], pointer, ORDER[pointer]
-    return ORDER[pointer], (pointer + 1) % len(ORDER), None
-
-
 def simulate(p, clocks, seed=1, steps=50, vstart=None, noise=True):
     """Clock-by-clock run of the bang-bang loop.
 
@@ -243,8 +230,6 @@ def simulate(p, clocks, seed=1, steps=50, vstart=None, noise=True):
     decay = {1: 1 - math.exp(-dt / p.tau_phase1), 2: 1 - math.exp(-dt / p.tau_phase2)}
     integral = vout / p.r_load / 2 / p.g_limiter
     pointer = 0
-    skipped = False
-    resume = None
     release = int(round((p.logic_delay + p.toggle_delay) / dt))
     lag = steps // 2 + release
     pending = {release: [1, 3]}
@@ -267,9 +252,8 @@ def simulate(p, clocks, seed=1, steps=50, vstart=None, noise=True):
             fire = p.ratio * vout < p.vref + p.offset + threshold_noise[clock]
             fires[clock] = (t[step], fire)
             if fire:
-                unit, pointer, resume = next_unit(pointer, resume, skipped)
-                pending.setdefault(step + lag, []).append(unit)
-            skipped = not fire
+                pending.setdefault(step + lag, []).append(ORDER[pointer])
+                pointer = (pointer + 1) % len(ORDER)
 
         # land the toggles that are due, with their plate and driver charges
         q_top = 0.0

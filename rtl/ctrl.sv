@@ -42,11 +42,6 @@ module ctrl (
     logic       fire_clock;
     logic [5:0] count;
     logic [3:0] phase;
-    logic [3:0] step_once;
-    logic       skipped;
-    logic       swap;
-    logic       pending;
-    logic [1:0] resume;
     logic       sar_step;
     logic [5:0] below_clear;
     logic [5:0] above;
@@ -114,51 +109,18 @@ module ctrl (
         end
     end
 
-    // Remember whether the last decision was a skip. DEC still holds that
-    // decision at the rising edge, since the comparator resolves later.
-    always_ff @(posedge CLK or negedge reset_n) begin
-        if (!reset_n) skipped <= 1'b0;
-        else          skipped <= ~DEC;
-    end
-
     // Step the phase pattern on a fire. A round-robin pass toggles the units in
     // the order 0 1 2 3 1 0 3 2, so the pattern runs through the eight states
     // 0000 0001 0011 0111 1111 1101 1100 0100 and itself holds the pointer.
     // Patterns off this cycle return to it within three fires.
-    always_comb begin
-        step_once[0] = phase[2] ? phase[1] : ~phase[3];
-        step_once[1] = phase[0] & ~phase[3];
-        step_once[2] = phase[1] | phase[3];
-        step_once[3] = phase[0] & phase[2];
-    end
-
-    // From the odd states 0001 0111 1101 0100 the next toggle sends a unit to
-    // phase 1, whose packet reaches VOUT only through the limiter's refill. The
-    // first fire after a skip takes the phase-2 toggle of the pair first, so its
-    // packet lands at once; the pattern is then 0101 (every unit in phase 2) and
-    // the next fire makes up the phase-1 toggle, which ends the pair where the
-    // cycle would have. Bursts that began with a phase-1 toggle locked the loop
-    // into a 54 mV limit cycle.
-    assign pending = phase == 4'b0101;
-    assign swap    = skipped & (phase == 4'b0001 | phase == 4'b0111 |
-                                phase == 4'b1101 | phase == 4'b0100);
-
     always_ff @(posedge fire_clock or negedge reset_n) begin
         if (!reset_n) begin
-            phase  <= 4'b0000;
-            resume <= 2'd0;
-        end else if (pending) begin
-            case (resume)
-                2'd0:    phase <= 4'b0111;
-                2'd1:    phase <= 4'b1101;
-                2'd2:    phase <= 4'b0100;
-                default: phase <= 4'b0001;
-            endcase
-        end else if (swap) begin
-            phase  <= 4'b0101;
-            resume <= {phase[2] & ~phase[1], phase[2] & ~phase[3]};
+            phase <= 4'b0000;
         end else begin
-            phase <= step_once;
+            phase[0] <= phase[2] ? phase[1] : ~phase[3];
+            phase[1] <= phase[0] & ~phase[3];
+            phase[2] <= phase[1] | phase[3];
+            phase[3] <= phase[0] & phase[2];
         end
     end
 

@@ -40,33 +40,6 @@ def steady(p, clocks=600, skip=1e-6, **options):
 
 
 # impedances and losses against hand values
-def toggles(decisions):
-    """Units toggled for a string of decisions, 1 for a fire and 0 for a skip."""
-    pointer, resume, skipped, units = 0, None, False, []
-    for decision in decisions:
-        if decision == "1":
-            unit, pointer, resume = model.next_unit(pointer, resume, skipped)
-            units.append(unit)
-        skipped = decision == "0"
-    return units
-
-
-def test_unbroken_fires_follow_the_round_robin():
-    assert toggles("1" * 10) == [0, 1, 2, 3, 1, 0, 3, 2, 0, 1]
-
-
-def test_fire_after_skip_takes_the_phase_two_toggle_first():
-    # pointer 1 after the first fire: unit 1 would go to phase 1, so unit 2 goes first
-    assert toggles("10111") == [0, 2, 1, 3]
-    # at an even pointer the order stands
-    assert toggles("11011") == [0, 1, 2, 3]
-
-
-def test_swap_across_the_round_boundary():
-    # pointer 3 (unit 3 to phase 1) swaps with the next round's first toggle, unit 1
-    assert toggles("1110111") == [0, 1, 2, 1, 3, 0]
-
-
 def test_series_limit_impedance():
     print("R_SSL of four 80 pF units at 10 MHz")
     assert model.r_ssl(typical(), 10e6) == pytest.approx(78.125, rel=1e-9)
@@ -126,9 +99,7 @@ def test_halved_capacitance_cannot_hold_the_load():
 def test_ideal_efficiency_is_the_ratio_bound():
     print("efficiency with no losses but the ratio and the divider")
     p = ideal()
-    # 30 us, since a phase-1 toggle held back after a skip at either end of the
-    # window moves a short window's figure by about 0.5 %
-    result, start, stop = steady(p, clocks=2400)
+    result, start, stop = steady(p)
     vout = result.mean(start, stop)
     expected = 2 * vout / p.vin / (1 + p.r_load / p.r_divider)
     assert result.efficiency(start, stop) == pytest.approx(expected, rel=0.005)
@@ -140,7 +111,7 @@ def test_losses_match_the_closed_form():
         p = ideal(c_bottom=c_bottom, q_top_to_phase1=0.23e-12, q_top_to_phase2=0.11e-12,
                   q_out_to_phase2=0.22e-12, q_control_to_phase1=0.1e-12, q_control_to_phase2=0.2e-12,
                   i_quiescent=30e-6)
-        result, start, stop = steady(p, clocks=2400)
+        result, start, stop = steady(p)
         assert result.efficiency(start, stop) == pytest.approx(model.estimate(p)["eff"], abs=0.003)
     assert model.estimate(ideal(c_bottom=3e-12))["eff"] < model.estimate(ideal(c_bottom=0.3e-12))["eff"] - 0.01
 

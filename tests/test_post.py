@@ -95,3 +95,31 @@ def test_deck_parameter_missing_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* deck\n.param vdd=2.2\n")
     with pytest.raises(wave.MeasureError):
         post.deck_parameter(str(tmp_path), "tstep")
+
+
+def regulation_run(tmp_path, end=6e-6, burst_at=3.0e-6, burst_mv=60.0):
+    """READY at 1 us, 20 mV of ripple, and one burst of a known height."""
+    t = np.linspace(0, end, int(end / 1e-9) + 1)
+    ready = np.where(t > 1.0e-6, 0.95, 0.0)
+    vout = 0.9 + 0.01 * np.sin(2 * np.pi * 10e6 * t)
+    # a large spike before the window opens, which the figure must leave out
+    vout = np.where((t > 1.2e-6) & (t < 1.25e-6), 1.2, vout)
+    vout = np.where((t > burst_at) & (t < burst_at + 50e-9), 0.9 + burst_mv * 1e-3 - 0.01, vout)
+    table = np.column_stack([t, ready, vout])
+    (tmp_path / "run.raw").write_bytes(binary_raw(["time", "v(ready)", "v(vout)"], table))
+
+
+def test_long_ripple_holds_a_late_burst(tmp_path):
+    # the burst at 4.9 us lies past the 1 us window of regulate but inside the 4 us one
+    regulation_run(tmp_path, burst_at=4.9e-6)
+    long_values, _ = post.evaluate({"ripple_mv": post.regulate_long(str(tmp_path), "run.raw")["ripple_mv"]})
+    short_values, _ = post.evaluate({"ripple_mv": post.regulate(str(tmp_path), "run.raw")["ripple_mv"]})
+    assert long_values["ripple_mv"] == pytest.approx(60.0, abs=0.5)
+    assert short_values["ripple_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_long_ripple_needs_the_whole_window(tmp_path):
+    # READY at 1 us, so the window ends at 5.5 us
+    regulation_run(tmp_path, end=5.4e-6)
+    values, missing = post.evaluate({"ripple_mv": post.regulate_long(str(tmp_path), "run.raw")["ripple_mv"]})
+    assert "ripple_mv" in missing and not values

@@ -45,9 +45,6 @@ module ctrl_tb;
     logic [1:0] model_pointer;
     logic       model_round;
     logic [1:0] model_unit;
-    logic       model_skipped;
-    logic       model_pending;
-    logic [1:0] model_resume;
     int         model_trial;
 
     // Stimulus state
@@ -58,7 +55,6 @@ module ctrl_tb;
     int         failures = 0;
     int         checks = 0;
     int         fires = 0;
-    int         swaps = 0;
     int         rounds_seen = 0;
     bit         codes_seen [64];
 
@@ -74,23 +70,7 @@ module ctrl_tb;
         model_s       = 4'b0000;
         model_pointer = 2'd0;
         model_round   = 1'b0;
-        model_skipped = 1'b0;
-        model_pending = 1'b0;
-        model_resume  = 2'd0;
     endtask
-
-    // Advance the round-robin pointer by one toggle
-    task automatic model_advance();
-        model_pointer = model_pointer + 2'd1;
-        if (model_pointer == 2'd0) begin
-            model_round = ~model_round;
-            rounds_seen++;
-        end
-    endtask
-
-    function automatic logic [1:0] model_unit_at(logic [1:0] pointer, logic round);
-        return {pointer[1], pointer[0] ^ round};
-    endfunction
 
     // Step the model on the falling edge, reset it asynchronously
     always @(negedge CLK or negedge reset_n) begin
@@ -117,28 +97,15 @@ module ctrl_tb;
                 model_ready = 1'b1;
             end
         end else if (DEC) begin
-            // Odd pointers toggle a unit into phase 1. After a skip the pair's
-            // phase-2 toggle comes first and the phase-1 toggle on the next fire.
-            if (model_pending) begin
-                model_s[model_resume] = ~model_s[model_resume];
-                model_pending = 1'b0;
-                model_advance();
-                model_advance();
-            end else if (model_skipped && model_pointer[0]) begin
-                model_resume = model_unit_at(model_pointer, model_round);
-                model_unit = (model_pointer == 2'd3) ? model_unit_at(2'd0, ~model_round)
-                                                     : model_unit_at(model_pointer + 2'd1, model_round);
-                model_s[model_unit] = ~model_s[model_unit];
-                model_pending = 1'b1;
-                swaps++;
-            end else begin
-                model_unit = model_unit_at(model_pointer, model_round);
-                model_s[model_unit] = ~model_s[model_unit];
-                model_advance();
+            model_unit = {model_pointer[1], model_pointer[0] ^ model_round};
+            model_s[model_unit] = ~model_s[model_unit];
+            model_pointer = model_pointer + 2'd1;
+            if (model_pointer == 2'd0) begin
+                model_round = ~model_round;
+                rounds_seen++;
             end
             fires++;
         end
-        if (reset_n) model_skipped = ~DEC;
     end
 
     // Return the SAR bit that the next falling edge decides, or -1
@@ -284,17 +251,12 @@ module ctrl_tb;
             end
         end
         checks++;
-        if (swaps < 8) begin
-            failures++;
-            $display("ctrl_tb: only %0d swapped pairs were run", swaps);
-        end
-        checks++;
         if (rounds_seen < 8) begin
             failures++;
             $display("ctrl_tb: only %0d round-robin rounds were run", rounds_seen);
         end
 
-        $display("ctrl_tb: %0d fires, %0d swapped pairs, %0d full rounds", fires, swaps, rounds_seen);
+        $display("ctrl_tb: %0d fires, %0d full rounds", fires, rounds_seen);
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $finish;

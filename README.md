@@ -98,6 +98,12 @@ From the CI run of commit 7caec96 (.ci/run on a clean clone, 2026-12-24).
 | CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 3.4623 | ns | slow | 1.6956 | 3.4623 | missed |
 <!-- end of results -->
 
+The ripple row takes 1 us of `regulate`, 0.5 us after READY, which holds about eight of
+the loop's bursts. Over 4 us from an enable edge (`regulate_long`, `signoff sim` at
+commit 16bf1a2, schematic, comparator extracted) the loop settles into a wider pattern at
+2.3 V and -40 C: 52.5 mV at ss and 62.0 mV at ff, so the specification's ripple row is
+not met at every crossing of its ranges (pending `ripple_long`, note ripple-limit-cycle).
+
 Rows with a figure missing at some corner or sample show no worst value in the table
 above. In the same run the benches printed (post and run logs):
 
@@ -147,6 +153,7 @@ at once.
 | `make loadstep-sweep` | `loadstep` at eight step instants (four clock phases at two round-robin positions) |
 | `make startup-scrambled` | `startup` from scrambled flip-flop and clock-gate latch states |
 | `make loss-breakdown` | `regulate` with an ammeter on every block's supply pins, and the input current split by block |
+| `make ripple-long` | `regulate_long`, 4 us of regulation at 1 mA from an enable edge, at tt, slow, fast and at ss and ff with 2.3 V and -40 C |
 | `make idle-check` | the 40 us zero-load run against the short decomposition of `idle` |
 | `make layout-png` | the picture of the drawn comparator in doc/img/ |
 
@@ -155,7 +162,9 @@ at commit 8226232, and their records are in doc/records/, failures included. Fiv
 16 whole-converter runs stopped with "Timestep too small", and so did the run of `make
 loss-breakdown`; its record comes from a copy of that deck run by hand with a tighter
 charge tolerance, as it says (note timestep-collapse-outside-ci).
-`make idle-check` has not been run. What the records leave open is in `signoff/pending`.
+`make ripple-long` and `make idle-check` have not been run; the figures of `regulate_long`
+above come from single `signoff sim` runs. What the records leave open is in
+`signoff/pending`.
 
 ## Repository
 
@@ -198,89 +207,3 @@ The whole CI run took 69 minutes (4130 s), against the plan's 60 and the 120 tha
 landing has; `ci_time` in `signoff/pending` stays open until it is within 60. What was cut
 before, and what is left, is in doc/notes/ci-solver-and-step.md and
 doc/notes/ci-over-time.md.
-
-## Getting started
-
-The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice,
-Yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`,
-Magic, Netgen and KLayout for the drawn comparator, Python 3 with pip, and the sign-off
-command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that what failed is on the pending list, `signoff/pending`.
-
-Two commands do all set-up on a fresh machine:
-
-| command | what it does |
-|---|---|
-| `make regulate` | installs the Python packages, builds the logic netlist and the comparator's layout and runs the main job, the `regulate` bench at tt, printing its figures |
-| `make test` | installs the Python packages, builds, and runs the tests of the measurements and scripts |
-
-`.ci/run` does the same set-up, then runs `signoff run` on every configuration in
-`signoff/` (`whetcap.toml` of kind models for the converter, `comparator.toml` of kind
-analog for the drawn comparator), prints the CPU time of every simulation and prints
-`signoff/pending`.
-
-## Runs outside CI
-
-These make targets run `signoff sim` on `long/whetcap_long.toml`, which adds corners for
-the crossings of the specification's ranges and for slow transistors at 105 C, and write
-their results to `doc/records/` (scripts/record_runs.py). `JOBS=N` sets how many runs go
-at once.
-
-| target | what it runs |
-|---|---|
-| `make crossings` | each block's shortest bench at slow and cold at 2.3 V, fast and hot at 2.1 V, and with the passives at the other end from the transistors |
-| `make slow-hot` | `regulate` at ss and 105 C, at 900 ohm and at 677 ohm (1.3 mA at 0.88 V) |
-| `make loadstep-sweep` | `loadstep` at eight step instants (four clock phases at two round-robin positions) |
-| `make startup-scrambled` | `startup` from scrambled flip-flop and clock-gate latch states |
-| `make loss-breakdown` | `regulate` with an ammeter on every block's supply pins, and the input current split by block |
-| `make idle-check` | the 40 us zero-load run against the short decomposition of `idle` |
-| `make layout-png` | the picture of the drawn comparator in doc/img/ |
-
-`make crossings`, `slow-hot`, `loadstep-sweep` and `startup-scrambled` ran on 2026-12-24
-at commit 8226232, and their records are in doc/records/, failures included. Five of their
-16 whole-converter runs stopped with "Timestep too small", and so did the run of `make
-loss-breakdown`; its record comes from a copy of that deck run by hand with a tighter
-charge tolerance, as it says (note timestep-collapse-outside-ci).
-`make idle-check` has not been run. What the records leave open is in `signoff/pending`.
-
-## Repository
-
-| path | contents |
-|---|---|
-| `spice/` | one block a file: `sc_cell`, `ls_up`, `noc`, `comparator`, `divider`, `limiter`, `vctl`, `bias`, `shunt`, and the parents `sc_unit` and `whetcap` |
-| `rtl/` | the control logic `ctrl` in SystemVerilog and its make rules |
-| `layout/` | the Magic scripts that draw the comparator and extract the kit's standard cells for the logic's netlist, and the picture's generator |
-| `benches/` | ngspice decks, one a bench |
-| `meas/` | measurements of the converter benches (raw reader, waveform figures, device stress, loss breakdown) |
-| `model/` | the behavioural model and its bench |
-| `scripts/` | netlist writers, the records of long runs, the README's results table |
-| `tests/` | tests of the measurements and scripts (`tests/cases/` holds their inputs), the logic benches, planted faults |
-| `signoff/` | the sign-off configurations, the locked limits, the benches and cells they share, and the pending list |
-| `long/` | the configuration of the runs outside CI |
-| `doc/` | design review, datasheet, records of long runs and notes on design failures |
-
-## Simulation cost
-
-Every converter deck prints ngspice's `Total analysis time` (`rusage time`), which counts
-elapsed seconds, and `.ci/run` lists it for each run. Figures from the CI run of commit
-3ae7e1f (`.ci/run` on a clean clone, 8 cores, eight runs side by side, one ngspice thread
-a run, KLU), with the comparator extracted and the logic's cells extracted from the kit's
-layout; `startup` at slow stopped in that run (doc/notes/timestep-latch-outputs.md), so
-its figure is from the CI run of commit f6776e5, the same decks:
-
-| bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
-|---|---|---|---|
-| `regulate` | 2.1 us | 1016 / 1017 / 978 | 7.8 to 8.1 |
-| `loadstep` | 2.3 us | 837 / 882 / 830 | 6.0 to 6.4 |
-| `startup` | 3.4 us | 1335 / 1332 / 1337 | 6.5 to 6.6 |
-| `startup_zero_load` | 4.1 us | 1251 / 1217 / 1191 | 4.8 to 5.1 |
-| `idle` | 2.6 us | 887 at tt | 5.7 |
-| `comp_cal` | 0.76 us | 382 / 382 / 345 wall seconds a sample, mean of 12 | 7.6 to 8.4 |
-
-`comp_cal` prints no analysis time, so its figures are each run folder's wall time. The
-comparator's configuration (`comp_offset`, 36 extracted runs) starts once the converter's
-run has started `startup_zero_load`, at the lowest priority. The whole
-CI run took 74 minutes (4443 s), against the plan's 60 and the 120 that a landing has;
-`ci_time` in `signoff/pending` stays open until it is within 60. What was cut since the CI
-run of commit 14003e2 (100 minutes), and what is left, is in
-doc/notes/ci-solver-and-step.md; the cut before that, in doc/notes/ci-over-time.md.

@@ -55,7 +55,9 @@ The figures are in the results table of the README, which is written from the la
 `signoff run` and names it. The curves below come from the `regulate` bench at tt in
 the CI run of commit 14003e2 (`.ci/run` on a clean clone), with the comparator extracted
 from its layout and the logic's cells extracted from the kit's layout. The mean, the
-ripple and the efficiency are taken from 1.01 to 2.01 us, 0.5 us after READY.
+ripple and the efficiency are taken from 1.01 to 2.01 us, 0.5 us after READY. That
+window holds about eight of the loop's bursts; the ripple over 4 us is under
+Limitations.
 
 ![VOUT, VTOP and READY in the regulate bench at tt](img/regulate_tt.png)
 
@@ -86,6 +88,10 @@ kit's layout and the other blocks simulated from their SPICE netlists.
   fast, and the evaluation kick on the divider tap is not seen by the calibration.
 - At zero load the output reaches 0.956 V at fast (0.953 V at tt), above the 0.95 V band:
   the last fire after READY leaves it one packet above the set point.
+- At 2.3 V and -40 C the regulation loop can settle into a limit cycle of bursts that
+  begin with a phase-1 toggle. Over 4 us of `regulate_long` from an enable edge at 1 mA
+  the ripple is 52.5 mV at ss and 62.0 mV at ff, above 50 mV (`signoff sim` at commit
+  16bf1a2; note ripple-limit-cycle). The 1 us window of `regulate` does not show it.
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
 - The limiter's release peak (1.20 to 1.28 V) and its sag on a train of packets exceed
   their budgets, and it draws 13 to 17 uA at zero demand.

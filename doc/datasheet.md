@@ -22,7 +22,7 @@ Limitations).
 | VSS | supply | 0 V | ground |
 | VOUT | output | 0.9 V | regulated output, 500 pF on chip |
 | CLK | input | 1.08 to 1.26 V | 80 MHz clock |
-| EN | input | 1.08 to 1.26 V | enable; low ties VTOP to VOUT and holds the logic in reset |
+| EN | input | 1.08 to 1.26 V | enable; low ties VTOP to VOUT and holds the logic in reset. Hold it low until VIN is within 2.1 to 2.3 V |
 | VREF | input | 0.600 V | reference, 1 pF on chip |
 | MODE13 | input | 1.08 to 1.26 V | 1/3 mode select; not built, keep it low |
 | READY | output | VCTL | high once calibration is done and regulation runs |
@@ -48,6 +48,13 @@ refills its reservoir, and calibrates the comparator with both inputs shorted to
 It then releases units 1 and 3 to phase 2, so that the units sit in alternate phases,
 and raises READY about 41 clocks after reset release. READY turns the shunt off and
 regulation starts. When EN falls, every unit returns to phase 2 and VTOP is tied to VOUT.
+
+The start-up time runs from the EN edge until READY is high and the output, averaged over
+100 ns (eight clocks), stays within 2 % of 0.9 V (0.882 to 0.918 V). The band applies to
+the averaged output, because the instantaneous output leaves it on ripple troughs.
+
+EN must stay low until VIN is within 2.1 to 2.3 V. With EN already high during a fast
+supply ramp, the supply-good latch is set before VCTL is up and the start fails.
 
 ## Electrical characteristics
 

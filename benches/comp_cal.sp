@@ -58,16 +58,59 @@ RR vrefs vref 1k
 CR vref 0 1p
 
 XCOMP inp inn vref cal clk vctl 0 t0 t1 t2 t3 t4 t5 dec comparator
-XCTRL clk en pg dec mode13 cal t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 pre ready vctl 0 ctrl
+* the control logic: its gate netlist (build/ctrl_gates.v, the cells that the converter
+* benches run as transistors) in Icarus through d_cosim, built by make as
+* build/logic/ctrl_cosim.vvp. As transistors it took 80 % of this bench's time (tt
+* sample 1 alone: 534 s, and 107 s with the logic's outputs held by sources), and no row
+* of this bench judges its devices. signoff links the file into each run folder. Without
+* it the search never runs and the bench prints no offset after calibration, which fails
+* the row. Inputs switch at half of VCTL.
+ALOGIN [clk en pg dec mode13] [clk_d en_d pg_d dec_d mode13_d] logic_in
+.model logic_in adc_bridge in_low=0.47 in_high=0.47
+ALOGIC [clk_d en_d pg_d dec_d mode13_d] [cal_d t0_d t1_d t2_d t3_d t4_d t5_d ready_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ctrl_cosim.vvp"]
+ALOGOUT [cal_d t0_d t1_d t2_d t3_d t4_d t5_d ready_d]
++ [cal_u t0_u t1_u t2_u t3_u t4_u t5_u ready_u] logic_out
+.model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+* outputs swing to VCTL through about a minimum cell's output resistance
+BCAL cal_s 0 V=v(vctl)*v(cal_u)
+RCAL cal_s cal 3k
+BT0 t0_s 0 V=v(vctl)*v(t0_u)
+RT0 t0_s t0 3k
+BT1 t1_s 0 V=v(vctl)*v(t1_u)
+RT1 t1_s t1 3k
+BT2 t2_s 0 V=v(vctl)*v(t2_u)
+RT2 t2_s t2 3k
+BT3 t3_s 0 V=v(vctl)*v(t3_u)
+RT3 t3_s t3 3k
+BT4 t4_s 0 V=v(vctl)*v(t4_u)
+RT4 t4_s t4 3k
+BT5 t5_s 0 V=v(vctl)*v(t5_u)
+RT5 t5_s t5 3k
+BREADY ready_s 0 V=v(vctl)*v(ready_u)
+RREADY ready_s ready 3k
+* the logic's draw from VCTL: a charge at each clock edge, 170 fC on the rising edge and
+* 195 fC on the falling edge, and 27 % of it once READY has stopped the sequence clock,
+* as the transistor logic drew in its run of tt sample 1 at commit 58fc5af (30.9 uA
+* while the sequence runs, 8.2 uA after READY, in pulses of up to 430 uA within 1.5 ns
+* of each edge). The clock's slope through 1 pF and 500 ohm times each pulse and holds
+* its charge exactly; a ddt() of the clock in place of the capacitor gave spikes that
+* pulled VCTL to 0.44 V at one edge of tt sample 2. Against the transistor logic, VCTL
+* averaged within 0.6 mV over 2 to 110 ns in tt sample 2, and 9 mV high over 2 to 289 ns
+* in tt sample 1.
+ECLK clkc 0 clk 0 1
+CSENSE clkc sense 1p
+RSENSE sense sense0 500
+VSENSE sense0 0 0
+BLOGIC vctl 0 I=(170f*max(i(vsense),0)+195f*max(-i(vsense),0))/(1p*{vclk})*(1-0.73*v(ready_u))
+* the logic's input gates and wiring
+CLCLK clk 0 3f
+CLEN en 0 2f
+CLPG pg 0 2f
+CLMODE mode13 0 2f
 
-* estimated wire loads and next stages
-CDEC dec 0 10f
-CS0 s0 0 5f
-CS1 s1 0 5f
-CS2 s2 0 5f
-CS3 s3 0 5f
-CPRE pre 0 5f
-CREADY ready 0 5f
+* estimated wire load and the logic's input gates on DEC
+CDEC dec 0 15f
 
 * reltol=1e-4 for the 2 mV row: at the default, the search ended one code away at fast
 * in one of two samples, and the offset after calibration moved by 1.5 mV

@@ -572,3 +572,15 @@ ci-solver-and-step.
 - scripts/stdcell_netlist.py writes each extracted cell's capacitors in a sorted order,
   so that every build gives the same netlist and a run's outcome repeats.
 
+
+Changes for the CI budget after commit 58fc5af
+----------------------------------------------
+
+The landing of commit 58fc5af ran over its 120 minutes on a machine that now takes about
+twice as long a run. The change touches one bench only, not the blocks, ports or budgets
+of the plan, so no fresh reviewer was asked; it is measured in note ci-over-time.
+
+- ``comp_cal`` runs the logic's gate netlist in Icarus through d_cosim, with its draw
+  from VCTL as the charge pulses that the transistor logic drew: about a quarter of the
+  CPU time a sample, the same trim codes in 32 of the 33 samples compared. The converter
+  benches keep the logic as transistors.

@@ -25,7 +25,7 @@ CTRL_DONT_USE := sg13g2_nor3_* sg13g2_nand3_* sg13g2_nand3b_* sg13g2_nor4_* \
 
 .PHONY: ctrl logic_tb logic_reset
 
-ctrl: build/ctrl.spice
+ctrl: build/ctrl.spice build/logic/ctrl_cosim.vvp
 
 # Synthesise to kit cells
 build/ctrl.json build/ctrl_gates.v &: $(CTRL_RTL) rtl/rtl.mk
@@ -72,6 +72,13 @@ logic_tb: build/ctrl_gates.v
 	    tests/logic/ctrl_tb.sv $(CTRL_RTL) build/ctrl_gates.v $(CTRL_VERILOG) \
 	    2> build/logic/ctrl_tb.log || { cat build/logic/ctrl_tb.log >&2; exit 1; }
 	vvp -n build/logic/ctrl_tb.vvp
+
+# The gate netlist compiled for the comp_cal bench, which runs the logic in Icarus
+# through ngspice's d_cosim (benches/comp_cal.sp)
+build/logic/ctrl_cosim.vvp: benches/ctrl_cosim.v build/ctrl_gates.v
+	@mkdir -p build/logic
+	$(CTRL_IVERILOG) -o $@ -s ctrl_cosim benches/ctrl_cosim.v build/ctrl_gates.v $(CTRL_VERILOG) \
+	    2> build/logic/ctrl_cosim.log || { cat build/logic/ctrl_cosim.log >&2; exit 1; }
 
 # Gate-level netlist from unknown flip-flop states through reset
 logic_reset: build/ctrl_gates.v

@@ -28,7 +28,8 @@ capacitor's plates, so no thin-oxide device sees more than about half the input.
 ## Results
 
 Every figure below is from `signoff run`, with the comparator extracted from its drawn
-layout and the logic's cells extracted from the kit's layout; the other blocks are
+layout and the logic's cells extracted from the kit's layout (in `comp_cal` the logic
+runs as its gate netlist in Icarus, note ci-over-time); the other blocks are
 simulated from their SPICE netlists, so signoff labels the converter's rows "on the
 schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: ss, 2.1 V, -40 C; fast: ff,
 2.3 V, 105 C). Worst is the value at the corner named under Where. A row that is not met
@@ -173,7 +174,7 @@ above come from single `signoff sim` runs. What the records leave open is in
 | `spice/` | one block a file: `sc_cell`, `ls_up`, `noc`, `comparator`, `divider`, `limiter`, `vctl`, `bias`, `shunt`, and the parents `sc_unit` and `whetcap` |
 | `rtl/` | the control logic `ctrl` in SystemVerilog and its make rules |
 | `layout/` | the Magic scripts that draw the comparator and extract the kit's standard cells for the logic's netlist, and the picture's generator |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and `ctrl_cosim.v`, the wrapper of the logic's gate netlist that `comp_cal` loads into Icarus |
 | `meas/` | measurements of the converter benches (raw reader, waveform figures, device stress, loss breakdown) |
 | `model/` | the behavioural model and its bench |
 | `scripts/` | netlist writers, the records of long runs, the README's results table |

@@ -36,7 +36,7 @@ schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: s
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
-From the CI run of commit 7caec96 (.ci/run on a clean clone, 2026-12-24).
+From the CI run of commit 15b858a (.ci/run on a clean clone, 2026-12-25).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ From the CI run of commit 7caec96 (.ci/run on a clean clone, 2026-12-24).
 | From enable to calibration done and output within 2% of 0.9 V, at 1 mA | at most 2 | 0.98679 | us | fast | 0.93894 | 0.98679 | met on the schematic |
 | Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device from enable through start-up, disable and restart | at most 1.3 | 1.3333 | V | slow | 1.2732 | 1.3333 | missed on the schematic |
 | Input current at zero load, regulating | at most 40 |  | uA |  |  |  | not measured |
-| Comparator offset after calibration, referred to its input, every sample of a fixed-seed mismatch run | at most 2 |  | mV |  |  |  | not measured |
+| Comparator offset after calibration, referred to its input, every sample of a fixed-seed mismatch run | at most 2 | 3.71 | mV | fast sample 11 | 0.21 | 3.71 | missed on the schematic |
 | Comparator offset before calibration (reported, no limit) | no limit | 3.993 | mV | tt sample 1 | 0.693 | 10.593 | measured on the schematic (stretch) |
 | Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 45.84 | deg | fast | 45.84 | 69.59 | met on the schematic |
 | The self-biased reference leaves its zero-current state from an all-zero start (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -111,13 +111,13 @@ above. In the same run the benches printed (post and run logs):
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | `idle.iin_ua` (uA) | no figure (1) | | | 40 |
-| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 1.71 | 1.21 | 3.21, 11 of 12 samples, 6 over 2 mV (2) | 2 |
+| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 2.71, 1 of 12 over 2 mV (2) | 1.21 | 3.71, 6 of 12 over 2 mV | 2 |
 | `startup_zero_load.t_reach_us` (us) | 0.849 | 1.021 | 0.792 | 2 |
 | `startup_zero_load.vout_band_max_v` (V) | 0.953 | 0.948 | 0.956 | 0.95 |
 
 (1) At zero load the output sits above the set point and no fire falls in the window
-(design review R5). (2) In sample 11 the offset lay beyond the bench's +-4 mV range after
-the search ended at code 32. The model bench gave no figure: its cell list lacks the
+(design review R5). (2) Sample 11, whose search ended at code 31; with the logic as
+transistors it had ended at code 32 with 1.71 mV (note ci-over-time). The model bench gave no figure: its cell list lacks the
 start-up shunt (`signoff/pending`).
 
 ## Getting started
@@ -187,24 +187,25 @@ above come from single `signoff sim` runs. What the records leave open is in
 
 Every converter deck prints ngspice's `Total analysis time` (`rusage time`), which counts
 elapsed seconds, and `.ci/run` lists it for each run. Figures from the CI run of commit
-7caec96 (`.ci/run` on a clean clone, 8 cores, eight runs side by side, one ngspice thread
-a run, KLU), with the comparator extracted and the logic's cells extracted from the kit's
-layout:
+15b858a (`.ci/run` on a clean clone, 8 cores, eight runs side by side, one ngspice thread
+a run, KLU), with the comparator extracted, the logic's cells extracted from the kit's
+layout in the converter benches, and the logic's gate netlist in Icarus in `comp_cal`:
 
 | bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
 |---|---|---|---|
-| `regulate` | 2.1 us | 882 / 875 / 830 | 6.6 to 7.0 |
-| `loadstep` | 2.3 us | 731 / 754 / 725 | 5.3 to 5.5 |
-| `startup` | 3.4 us | 1128 / 1107 / 1220 | 5.4 to 6.0 |
-| `startup_zero_load` | 4.1 us | 1189 / 1177 / 1147 | 4.7 to 4.8 |
-| `idle` | 2.6 us | 733 at tt | 4.7 |
-| `comp_cal` | 0.76 us | 332 / 349 / 312 wall seconds a sample, mean of 12 | 6.8 to 7.7 |
+| `regulate` | 2.1 us | 1521 / 1541 / 1409 | 11.2 to 12.2 |
+| `loadstep` | 2.3 us | 1307 / 1283 / 1256 | 9.1 to 9.5 |
+| `startup` | 3.4 us | 1947 / 1894 / 2120 | 9.3 to 10.4 |
+| `startup_zero_load` | 4.1 us | 2114 / 2054 / 1976 | 8.0 to 8.6 |
+| `idle` | 2.6 us | 1323 at tt | 8.5 |
+| `comp_cal` | 0.76 us | 197 / 192 / 188 wall seconds a sample, mean of 12 | 4.1 to 4.3 |
 
-`comp_cal` prints no analysis time, so its figures are each run folder's wall time. The
-converter's configuration started `startup_zero_load` 43 minutes into its run, after
-`comp_cal`'s 36 samples, the model bench and the logic's commands; the comparator's
-configuration (`comp_offset`, 36 extracted runs) starts then, at the lowest priority.
-The whole CI run took 69 minutes (4130 s), against the plan's 60 and the 120 that a
-landing has; `ci_time` in `signoff/pending` stays open until it is within 60. What was cut
-before, and what is left, is in doc/notes/ci-solver-and-step.md and
-doc/notes/ci-over-time.md.
+`comp_cal` prints no analysis time, so its figures are each run folder's wall time. This
+machine now runs each converter deck 1.7 to 1.8 times as long as in the CI run of commit
+7caec96, whose same decks took 830 to 1220 s (note ci-over-time). The converter's
+configuration started `startup_zero_load` 47 minutes into its run, after `comp_cal`'s 36
+samples, the model bench and the logic's commands; the comparator's configuration
+(`comp_offset`, 36 extracted runs) starts then, at the lowest priority. The whole CI run
+took 90 minutes (5411 s), against the plan's 60 and the 120 that a landing has;
+`ci_time` in `signoff/pending` stays open until it is within 60. What was cut before, and
+what is left, is in doc/notes/ci-solver-and-step.md and doc/notes/ci-over-time.md.

@@ -80,19 +80,20 @@ about the pair's axis, and the hold capacitors on both sides. It measures 15669 
 
 ## Limitations
 
-The figures below are from the CI runs of commits 14003e2 and 7caec96 (`.ci/run` on a clean
-clone, the same figures),
-with the comparator extracted from its layout, the logic's cells extracted from the
-kit's layout and the other blocks simulated from their SPICE netlists.
+The figures below are from the CI runs of commits 14003e2, 7caec96 and 15b858a (`.ci/run`
+on a clean clone, the same figures but for `comp_cal`'s, which are from 15b858a), with
+the comparator extracted from its layout, the logic's cells extracted from the kit's
+layout (in `comp_cal` its gate netlist in Icarus) and the other blocks simulated from
+their SPICE netlists.
 
 - The zero-load input current is far above 40 uA. The drawn comparator draws 36 to 43 uA
   from VCTL at 80 MHz (`comp_trim`: 38.95 / 36.46 / 43.35 uA at tt / slow / fast), and
   the control supply and the limiter 16.9 and 16.6 uA at tt (`vctl_load`, `limiter_tran`).
   `idle` printed no figure: no fire fell in its window.
 - The comparator's offset after calibration (`comp_cal`) is within 2 mV in every sample
-  at tt and slow, but exceeds it in 6 of 12 samples at fast (largest 3.21 mV), and one
-  fast sample lies outside the bench's +-4 mV range: the largest trim step is 2.4 mV at
-  fast, and the evaluation kick on the divider tap is not seen by the calibration.
+  at slow and in 11 of 12 at tt (2.71 mV in the twelfth), but exceeds it in 6 of 12
+  samples at fast (largest 3.71 mV): the largest trim step is 2.4 mV at fast, and the
+  evaluation kick on the divider tap is not seen by the calibration.
 - At zero load the output reaches 0.956 V at fast (0.953 V at tt), above the 0.95 V band:
   the last fire after READY leaves it one packet above the set point.
 - At 2.3 V and -40 C the regulation loop can settle into a limit cycle of bursts that

@@ -79,3 +79,9 @@ way: the row now misses at tt in that sample (pending `whetcap:spec:offset_after
 
 The converter benches keep the logic as transistors, since their stress, efficiency and
 zero-load rows judge its devices.
+
+The CI run of commit 15b858a on a clean clone took 90 minutes (5411 s), the sign-off
+step of the converter's configuration 4918 s, with every `comp_cal` figure the same as
+those runs of `signoff sim` and every other row of the README's results table the same as
+in the CI run of commit 7caec96. `startup_zero_load` started 47 minutes in and ended the run. That is within the
+120 minutes of a landing but not within the plan's 60 (pending `ci_time`).

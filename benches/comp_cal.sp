@@ -96,8 +96,8 @@ RREADY ready_s ready 3k
 * of each edge). The clock's slope through 1 pF and 500 ohm times each pulse and holds
 * its charge exactly; a ddt() of the clock in place of the capacitor gave spikes that
 * pulled VCTL to 0.44 V at one edge of tt sample 2. Against the transistor logic, VCTL
-* averaged within 0.6 mV over 2 to 110 ns in tt sample 2, and 9 mV high over 2 to 289 ns
-* in tt sample 1.
+* averaged within 2 mV in every window from 2 to 759 ns in tt sample 2, and 9 mV high
+* over 2 to 289 ns in tt sample 1 (note ci-over-time).
 ECLK clkc 0 clk 0 1
 CSENSE clkc sense 1p
 RSENSE sense sense0 500

@@ -576,8 +576,8 @@ ci-solver-and-step.
 Changes for the CI budget after commit 58fc5af
 ----------------------------------------------
 
-The landing of commit 58fc5af ran over its 120 minutes on a machine that now takes about
-twice as long a run. The change touches one bench only, not the blocks, ports or budgets
+The landing of commit 58fc5af ran over its 120 minutes on a machine that now takes 1.7 to
+2 times as long a run. The change touches one bench only, not the blocks, ports or budgets
 of the plan, so no fresh reviewer was asked; it is measured in note ci-over-time.
 
 - ``comp_cal`` runs the logic's gate netlist in Icarus through d_cosim, with its draw

@@ -117,8 +117,8 @@ above. In the same run the benches printed (post and run logs):
 
 (1) At zero load the output sits above the set point and no fire falls in the window
 (design review R5). (2) Sample 11, whose search ended at code 31; with the logic as
-transistors it had ended at code 32 with 1.71 mV (note ci-over-time). The model bench gave no figure: its cell list lacks the
-start-up shunt (`signoff/pending`).
+transistors it had ended at code 32 with 1.71 mV (note ci-over-time). The model bench
+gave no figure: its cell list lacks the start-up shunt (`signoff/pending`).
 
 ## Getting started
 

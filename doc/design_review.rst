@@ -238,7 +238,7 @@ Findings of the project
      - At 2.3 V and -40 C, bursts that begin with a phase-1 toggle hold a 52 to 62 mV
        limit cycle over 4 us.
      - high
-     - Not fixed; three attempts in note ripple-limit-cycle.
+     - Not fixed; five attempts in note ripple-limit-cycle.
      - ``ripple_long`` (``make ripple-long``)
      - no (outside CI, pending)
 

@@ -11,11 +11,17 @@ and takes the ripple from 0.5 to 4.5 us after READY. Its row `ripple_long` in
 | ss, 2.3 V, -40 C (slow_cold_high) | 52.5 mV | 29 to 36 mV in most 250 ns windows, bursts to 52.5 mV |
 | ff, 2.3 V, -40 C (fast_cold_high) | 62.0 mV | 53.6 to 54.1 mV in every 250 ns window from 3 us after READY |
 | tt | none, the run stopped at 2.50 us | 44 mV in the first 250 ns window, then 21 mV |
+| slow | none, the run stopped at 1.17 us | |
+| fast | none, the run stopped at 0.60 us | |
 
-These are `signoff sim` runs of `regulate_long` at commit 16bf1a2 with the bench as it is
-now, on the schematic with the comparator extracted. The mean stays within 0.893 to
-0.901 V, and efficiency is 65 to 66 %. The tt run stopped with "Timestep too small"
-(note timestep-collapse-outside-ci).
+These are `signoff sim` runs of `regulate_long` on the schematic with the comparator
+extracted: at commit 16bf1a2 for the first three rows and at commit d3972b9 (the same
+circuit and bench) for slow and fast. The mean stays within 0.893 to
+0.901 V, and efficiency is 65 to 66 %. The tt, slow and fast runs stopped with "Timestep too
+small" (note timestep-collapse-outside-ci). With `.option chgtol=1e-15` added to a copy
+of the deck, the same circuit gave 62.0 mV at fast_cold_high (250 ns windows 52.7 to
+58.2 mV) and 45.6 mV at fast (63.6 %), and the slow run stopped at 2.13 us (23.5 mV over
+the 0.87 us it held after READY + 0.5 us).
 
 ## Cause
 
@@ -52,12 +58,42 @@ None of these is kept.
    zero resistor halved, with twice the integrator capacitance, narrowed the burst swing
    of VTOP - VOUT from 1.105 to 1.209 V to 1.106 to 1.196 V and dropped the crossover at
    0.1 mA to 1.36 MHz at slow. The zero resistor in rhigh gave 1.53 MHz at fast.
+4. The limiter's gain made to fall with demand, by a resistor between the pass diode's
+   gate node and the follower's source (8 to 20 kohm, a 4 um PMOS diode across it for
+   large currents), with the string's feed-forward capacitor XCFF widened from 7 to
+   28 um and the zero resistor lengthened by 10 to 15 %. `limiter_ac` only, run in a
+   copy of the tree. With 16 kohm the worst margin became 48.6 deg (at slow_cold_high;
+   50.1 deg at fast_cold_high, against 33.9 and 37.4 deg), the crossover at 1 mA
+   5.8 MHz (against 6.9 and 7.8 MHz) and 2.18 MHz at 0.1 mA at fast. But the drop
+   across the resistor takes the gate's range: the loop gain stays below 0 dB (the
+   pass out of drive) from 0.5 mA at slow and at 1.5 mA at slow_cold_high, and at
+   1.5 mA at tt it crosses over at 61 kHz. The resistor alone (8 kohm) lowered the
+   worst margin at 2.3 V and -40 C to 27 to 31 deg, and the wider XCFF alone gave 27 to
+   29 deg at 8.5 to 11 MHz (at 0.5 mA at slow_cold_high and 1 mA at fast_cold_high).
+   No converter run was made. A lower crossover also lengthens the refill that a
+   phase-1 packet waits for, and at tt, with 50 to 56 deg at 0.5 to 1.5 mA, the issue's
+   own runs found 49 to 54 mV.
+5. Attempt 2 again, with all 36 squares of the reservoir on VSS and with half of them,
+   in a copy of the tree, and `regulate_long` with `.option chgtol=1e-15` added to a
+   copy of the deck. At fast_cold_high over 4.35 us: 34.6 mV (all on VSS) and 34.5 mV
+   (half), against 62.0 mV for the shipped circuit with the same options, with 250 ns
+   windows of 26.7 to 34.1 and 18.9 to 34.5 mV. VTOP - VOUT still swings from 1.12 to
+   1.21 V after READY, so the packets are as large as before and reach VOUT at once.
+   Efficiency 65.2 and 65.1 % (65.1 % shipped), mean 0.8991 and 0.8999 V. The stress
+   figure rose from 1.291 to 1.311 and 1.313 V, above 1.3 V, and VTOP - VOUT peaks at
+   1.28 to 1.29 V after READY (1.26 V shipped). The half split at slow_cold_high stopped
+   at 3.07 us (36.2 mV over the 1.81 us after READY + 0.5 us). With CI's options the
+   half split's `startup` at tt stopped at 0.748 us. Its `startup_zero_load` at tt
+   reached its end: with EN low the tie emptied the squares on VSS into VOUT, which
+   rose to 1.18 V 0.21 us after the disable edge, and after the restart the output
+   reached 0.977 V (0.953 V shipped, band 0.95 V); stress 1.282 V. The disable path that
+   the plan asks for, which empties VTOP without dumping the reservoir's charge into
+   VOUT, was not built.
 
 ## Next step
 
-The loop gain of the limiter grows about fourfold from 0.1 to 1.5 mA of demand with the
-pass device's transconductance, so its crossover meets the burst cycle. A gate drive
-whose gain falls with demand (a degenerated transconductor into the pass diode) would
-hold the crossover near 2 to 3 MHz at every demand. The reservoir on VSS delivers every
-packet at once but needs the review of an architecture change and a disable path that
-keeps the output below 1.3 V.
+The fallback of attempt 5 delivers each phase-1 packet to VOUT at once and lowers the
+ripple at ff, 2.3 V, -40 C from 62.0 to 34.5 mV. It can be shown over every corner and land only once the
+converter's runs stop collapsing in time step (finding 10, pending `timestep_collapse`),
+since with it CI's own `startup` deck stops. It then needs its disable path, and the
+stress at fast_cold_high and the zero-load band rechecked.

@@ -16,12 +16,12 @@ and takes the ripple from 0.5 to 4.5 us after READY. Its row `ripple_long` in
 
 These are `signoff sim` runs of `regulate_long` on the schematic with the comparator
 extracted: at commit 16bf1a2 for the first three rows and at commit d3972b9 (the same
-circuit and bench) for slow and fast. The mean stays within 0.893 to
-0.901 V, and efficiency is 65 to 66 %. The tt, slow and fast runs stopped with "Timestep too
-small" (note timestep-collapse-outside-ci). With `.option chgtol=1e-15` added to a copy
-of the deck, the same circuit gave 62.0 mV at fast_cold_high (250 ns windows 52.7 to
-58.2 mV) and 45.6 mV at fast (63.6 %), and the slow run stopped at 2.13 us (23.5 mV over
-the 0.87 us it held after READY + 0.5 us).
+circuit and bench) for slow and fast. In the two runs that reached their end the mean
+stays within 0.893 to 0.901 V, and efficiency is 65 to 66 %. The tt, slow and fast runs
+stopped with "Timestep too small" (note timestep-collapse-outside-ci). With
+`.option chgtol=1e-15` added to a copy of the deck, the same circuit gave 62.0 mV at
+fast_cold_high (250 ns windows 52.7 to 58.2 mV) and 45.6 mV at fast (63.6 %), and the
+slow run stopped at 2.13 us (23.5 mV over the 0.87 us it held after READY + 0.5 us).
 
 ## Cause
 
@@ -84,8 +84,9 @@ None of these is kept.
    1.28 to 1.29 V after READY (1.26 V shipped). The half split at slow_cold_high stopped
    at 3.07 us (36.2 mV over the 1.81 us after READY + 0.5 us). With CI's options the
    half split's `startup` at tt stopped at 0.748 us. Its `startup_zero_load` at tt
-   reached its end: with EN low the tie emptied the squares on VSS into VOUT, which
-   rose to 1.18 V 0.21 us after the disable edge, and after the restart the output
+   reached its end: VOUT rose to 1.18 V 0.21 us after the disable edge, as the tie
+   that joins VTOP to VOUT while EN is low shares the squares' charge with VOUT, and
+   after the restart the output
    reached 0.977 V (0.953 V shipped, band 0.95 V); stress 1.282 V. The disable path that
    the plan asks for, which empties VTOP without dumping the reservoir's charge into
    VOUT, was not built.
@@ -93,7 +94,7 @@ None of these is kept.
 ## Next step
 
 The fallback of attempt 5 delivers each phase-1 packet to VOUT at once and lowers the
-ripple at ff, 2.3 V, -40 C from 62.0 to 34.5 mV. It can be shown over every corner and land only once the
-converter's runs stop collapsing in time step (finding 10, pending `timestep_collapse`),
-since with it CI's own `startup` deck stops. It then needs its disable path, and the
-stress at fast_cold_high and the zero-load band rechecked.
+ripple at ff, 2.3 V, -40 C from 62.0 to 34.5 mV. It can be shown over every corner, and
+land, only once the converter's runs stop collapsing in time step (finding 10, pending
+`timestep_collapse`), since with it CI's own `startup` deck stops. It then needs its
+disable path, and the stress at fast_cold_high and the zero-load band rechecked.

@@ -61,8 +61,8 @@ None of these is kept.
 4. The limiter's gain made to fall with demand, by a resistor between the pass diode's
    gate node and the follower's source (8 to 20 kohm, a 4 um PMOS diode across it for
    large currents), with the string's feed-forward capacitor XCFF widened from 7 to
-   28 um and the zero resistor lengthened by 10 to 15 %. `limiter_ac` only, run in a
-   copy of the tree. With 16 kohm the worst margin became 48.6 deg (at slow_cold_high;
+   28 um and the zero resistor lengthened by 10 to 15 %. `limiter_ac` only, on the
+   schematic, run in a copy of the tree. With 16 kohm the worst margin became 48.6 deg (at slow_cold_high;
    50.1 deg at fast_cold_high, against 33.9 and 37.4 deg), the crossover at 1 mA
    5.8 MHz (against 6.9 and 7.8 MHz) and 2.18 MHz at 0.1 mA at fast. But the drop
    across the resistor takes the gate's range: the loop gain stays below 0 dB (the
@@ -74,8 +74,8 @@ None of these is kept.
    phase-1 packet waits for, and at tt, with 50 to 56 deg at 0.5 to 1.5 mA, the issue's
    own runs found 49 to 54 mV.
 5. Attempt 2 again, with all 36 squares of the reservoir on VSS and with half of them,
-   in a copy of the tree, and `regulate_long` with `.option chgtol=1e-15` added to a
-   copy of the deck. At fast_cold_high over 4.35 us: 34.6 mV (all on VSS) and 34.5 mV
+   in a copy of the tree, and `regulate_long` (schematic, comparator extracted) with
+   `.option chgtol=1e-15` added to a copy of the deck. At fast_cold_high over 4.35 us: 34.6 mV (all on VSS) and 34.5 mV
    (half), against 62.0 mV for the shipped circuit with the same options, with 250 ns
    windows of 26.7 to 34.1 and 18.9 to 34.5 mV. VTOP - VOUT still swings from 1.12 to
    1.21 V after READY, so the packets are as large as before and reach VOUT at once.

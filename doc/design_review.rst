@@ -235,10 +235,12 @@ Findings of the project
      - ``regulate``, ``loadstep``, ``comp_cal`` at slow and fast
      - yes (no figure at slow, pending)
    * - P14
-     - At 2.3 V and -40 C, bursts that begin with a phase-1 toggle hold a 52 to 62 mV
-       limit cycle over 4 us.
+     - Bursts that begin with a phase-1 toggle hold a 52 to 62 mV limit cycle over 4 us
+       at 2.3 V and -40 C, and about 50 mV at tt.
      - high
-     - Not fixed; five attempts in note ripple-limit-cycle.
+     - Not fixed; six attempts in note ripple-limit-cycle. The sixth, the reservoir on
+       VSS with a disable path, lowers it to 35 mV at ff, 2.3 V, -40 C, but its runs
+       need a charge tolerance that CI cannot pay for yet (P13), so it is not shipped.
      - ``ripple_long`` (``make ripple-long``)
      - no (outside CI, pending)
 

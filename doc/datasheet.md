@@ -96,10 +96,13 @@ their SPICE netlists.
   evaluation kick on the divider tap is not seen by the calibration.
 - At zero load the output reaches 0.956 V at fast (0.953 V at tt), above the 0.95 V band:
   the last fire after READY leaves it one packet above the set point.
-- At 2.3 V and -40 C the regulation loop can settle into a limit cycle of bursts that
-  begin with a phase-1 toggle. Over 4 us of `regulate_long` from an enable edge at 1 mA
-  the ripple is 52.5 mV at ss and 62.0 mV at ff, above 50 mV (`signoff sim` at commit
-  16bf1a2; note ripple-limit-cycle). The 1 us window of `regulate` does not show it.
+- The regulation loop can settle into a limit cycle of bursts that begin with a
+  phase-1 toggle, whose packet reaches VOUT only as the limiter refills VTOP. Over 4 us
+  of `regulate_long` from an enable edge at 1 mA the ripple is 52.5 mV at ss and
+  62.0 mV at ff, both at 2.3 V and -40 C, above 50 mV (`signoff sim` at commit 16bf1a2;
+  note ripple-limit-cycle). The pattern is not confined to 2.3 V and -40 C: it reaches
+  about 50 mV at tt as well. The tt run of `regulate_long` stopped at 2.50 us, after
+  44 mV in its first 250 ns window. The 1 us window of `regulate` does not show it.
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
 - The limiter's release peak (1.20 to 1.28 V) and its sag on a train of packets exceed
   their budgets, and it draws 13 to 17 uA at zero demand.

@@ -32,3 +32,17 @@ These are the figures of `signoff sim signoff/whetcap.toml limiter_start` at eac
 At the fast corner VTOP - VOUT rises past VLIM at the end of the ramp and rests at the clamp threshold, 40 mV above VLIM, for about 300 ns before the clamp driver pulls it into the band. The 2 % band is narrower than the 40 mV between VLIM and the clamp threshold, so the start time at fast depends on how fast the clamp driver pulls a small excess down. With the clamp driver at its former tail (limiter-quiescent-current) the start at fast took 0.687 us. A sag detector that pulls the pass gate through a 2/4 um NMOS instead of pulling the integrator (limiter-only start deck at fast) gave 0.557 us and 0.619 us, still above the row, and raised the 0 to 3 mA sag at tt from 0.25 V to 0.34 V (`limiter_tran` deck run outside signoff), so it was not kept.
 
 The start at fast was not changed in the third revision. `signoff sim signoff/whetcap.toml limiter_start --corner fast` gave 0.824 us again, with the settled VTOP - VOUT at 1.029 V (900 ohm) and 1.073 V (1 mA), below the 1.12 to 1.15 V window of VLIM.
+
+## With the reservoir on VSS
+
+Attempt 6 of note ripple-limit-cycle (commit 26e96b8, backed out in commit 812fd5d) moved
+the reservoir from VOUT to VSS. In this bench the output then gets charge only through
+the clamp, since there are no switched-capacitor units to lift it. Into 900 ohm the
+start at fast took 0.823 us as before. Into the 1 mA sink, VTOP - VOUT rested at 0.386 V
+at fast and never reached VLIM, so the bench gave no start time (`signoff sim` of
+`limiter_start` at fast, commit 26e96b8 with the zero resistor at 445 um). With the
+reservoir across VTOP and VOUT, the pass current carries VOUT above the sink's 50 mV
+compliance through the reservoir itself. Half of the squares on VOUT also gave no start.
+In the whole converter the units lift VOUT, and `regulate_long` started into its 1 mA
+sink, which is present from the enable edge. No change to the limiter was tried for this
+case, which the circuit must meet before the reservoir can move.

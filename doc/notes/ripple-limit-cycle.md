@@ -38,7 +38,7 @@ where most bursts begin with a phase-2 toggle, the windows hold 29 to 36 mV.
 
 ## Attempts
 
-None of these is kept.
+None is in the shipped circuit.
 
 1. After a skip, the first fire took the phase-2 toggle of its pair first, and the
    passed-over phase-1 toggle followed on the next fire (commit fd78f40, records run by
@@ -91,10 +91,45 @@ None of these is kept.
    the plan asks for, which empties VTOP without dumping the reservoir's charge into
    VOUT, was not built.
 
-## Next step
+6. Attempt 5 with every square on VSS (commit 26e96b8, backed out in commit 812fd5d).
+   The tie that joined VTOP to VOUT while EN is low is replaced by a disable path. A 200
+   um PMOS (XMDD) pulls VTOP into VSS while EN is low, with its gate on a matched PMOS
+   diode (XMDR) that stands on VOUT with about 4 uA through rppd to VSS. The pull is
+   about 1 mA at first and fades as VTOP nears VOUT. In a limiter-only deck at tt (500
+   pF held at 0.9 V through 10 kohm, EN low for 1.5 us) VOUT did not rise at the disable
+   edge, and VTOP - VOUT fell from 1.14 V to 0.17 V in 0.5 us and to 81 mV in 1.5 us.
+   The replica draws its current from VOUT only while EN is low.
 
-The fallback of attempt 5 delivers each phase-1 packet to VOUT at once and lowers the
-ripple at ff, 2.3 V, -40 C from 62.0 to 34.5 mV. It can be shown over every corner, and
-land, only once the converter's runs stop collapsing in time step (finding 10, pending
-`timestep_collapse`), since with it CI's own `startup` deck stops. It then needs its
-disable path, and the stress at fast_cold_high and the zero-load band rechecked.
+   With CI's options, `regulate_long` at fast_cold_high with the reservoir and the
+   disable path alone stopped at 3.40 us. Until then it gave 28.8 to 34.3 mV in every
+   250 ns window from READY + 0.5 us (35.1 mV over the whole span), mean 0.900 V. Its
+   stress figure was 1.313 V at a phase-2 switch (XMTN of unit 3) at 1.17 us, as VTOP -
+   VOUT reached 1.283 V. At the end of the start-up ramp the pass had carried the
+   reservoir up with VOUT, and its release met VOUT falling back from 0.936 V. After
+   1.25 us the stress figure was 1.262 V. Runs to 1.35 us at fast_cold_high with chgtol
+   1e-15, one change each:
+
+   | change | VTOP - VOUT peak | stress | VOUT peak after READY |
+   |---|---|---|---|
+   | none | 1.283 V | 1.311 V | 0.936 V |
+   | half of the squares on VOUT | 1.291 V | 1.313 V | 0.940 V |
+   | clamp threshold 20 mV above VLIM (XR40 77 um) | 1.272 V | 1.291 V | 0.961 V |
+   | VLIM 1.10 V (XR2 872 um) | 1.237 V | 1.273 V | 0.928 V |
+
+   The lower VLIM went into commit 26e96b8. The clamp at 20 mV pushed the excess into
+   VOUT. With the reservoir on VSS `limiter_ac` no longer sees VTOP follow VOUT through
+   the bench's 10 ohm, and the crossover at 0.1 mA at fast fell from 2.06 to 1.99 MHz.
+   The zero resistor XRZ went from 423 to 435 um (445 um left 45.3 deg at fast), which
+   gave 2.04 MHz and 46.2 deg. The limiter's own benches at fast with VLIM 1.10 V and
+   XRZ at 445 um (`signoff sim`, schematic) gave a release peak of 1.263 V (1.280 V
+   shipped), a sag on the 0 to 3 mA step of 0.312 V (shipped worst 0.303 V, at slow), a
+   train sag of 55.7 mV (60.1 mV), 16.8 uA at zero demand (17.2 uA), 1.096 V as the
+   lowest VTOP - VOUT of the capability train (1.116 V, limit 1.08 V), and no start into
+   the 1 mA sink (note limiter-start-into-load).
+
+## Where it stands
+
+The circuit of commit 26e96b8 meets the row at fast_cold_high in every run so far, but
+it cannot be shown at every corner with CI's options, under which its runs stop (finding
+10). With chgtol = 1e-15 they run, but that setting would take CI to about 140 minutes
+(note timestep-collapse-outside-ci), so both were backed out together.

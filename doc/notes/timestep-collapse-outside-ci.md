@@ -62,3 +62,67 @@ retries that fail at every size down to 1e-22 s. A stop at 41.8 ns, 2.3 ns after
 rising clock edge, again falls while the comparator resolves. Backward Euler passing the fast_hot_low stop is one case, not yet run on the others or
 costed. The mend that finding 10 asks for, in the circuit, is not found yet; the item stays open in `signoff/pending`
 (`timestep_collapse`), and the records name every run that stopped.
+
+## Why a failed step is never recovered
+
+In ngspice's transient loop a time point whose Newton iteration fails is retried with
+the step cut by eight, and the retry starts from the last iterate of the failed attempt,
+since the predictor is compiled out. SPICE's own device models recompute their starting
+voltages from their stored history at the first iteration of a time point, so they step
+back from a bad iterate. The kit's MOS and resistor models are OSDI models (PSP 103,
+r3_cmc), which ngspice evaluates at the solver's last iterate. Once one attempt
+diverges, every retry starts from the diverged point and fails too, down to 2.5e-22 s.
+This is read from ngspice's source (its transient loop and its OSDI load), not traced
+inside a run.
+
+The first attempt fails where a step crosses a latch node that regenerates. A copy of
+`loss` at tt (commit 6523cde, CI options) with every node saved from 410 ns stopped at
+428.137 ns, as the unmodified deck does. Its last accepted steps were 110 to 147 ps long.
+In each of them the comparator's set-reset inputs CLR and SET rose by 130 to 260 mV, and
+the latch nodes of two flip-flops clocked by `sequence_clock` (XU59 and XU64) moved by 80
+to 530 mV. The truncation error test holds each charge to reltol times the larger of the
+charge itself and chgtol. These nodes carry a few femtofarads, so at the default chgtol
+of 1e-14 C their bound is 1e-17 C and the step runs across their regeneration.
+
+## Runs of 2026-12-25
+
+Copies of `signoff sim` decks, run by hand with one thread, ten to twelve side by side.
+The rows name the circuit of commit 6523cde, except the last, which is the reservoir on
+VSS (commit 26e96b8 without its VLIM and zero-resistor changes).
+
+| run | CI options | change | result |
+|---|---|---|---|
+| `loss` at tt | stopped at 428.137 ns | `itl4=4` | the same stop |
+| `loss` at tt | | `maxord=1` | no stop in 24 CPU-minutes (the stop came after 315 s), ended by hand |
+| `regulate_long` at fast | stopped at 602.873 ns | `itl4=4` | the same stop |
+| `regulate_long` at fast | | `maxord=1` | no stop in 22 CPU-minutes (the stop came after 399 s), ended by hand |
+| `regulate` at slow_fast_passives | stopped at 790.716 ns | `maxord=1` | stopped at 428.263 ns |
+| `regulate` at fast_hot_low | stopped at 777.751 ns | `chgtol=1e-15` | reached 2.1 us, 28,968 points against 8,500 a microsecond before the stop |
+| `loss` at tt, `regulate_long` at fast and slow, `regulate` at slow_fast_passives | stopped at 0.43 to 1.17 us (315 to 902 s) | `chgtol=1e-15` | no stop in 41 CPU-minutes, ended by hand |
+| `startup_zero_load` at tt, reservoir on VSS | stopped at 747.519 ns (593 s) | `chgtol=1e-15` | no stop in 50 CPU-minutes, ended by hand |
+
+With chgtol = 1e-15 a quarter of the points of `regulate` at fast_hot_low are shorter
+than 20 ps, and the run takes about 60 % more points than with the default. It does not
+remove every stop on its own either: in the runs of note ripple-limit-cycle `regulate_long` at slow
+with chgtol = 1e-15 stopped at 2.13 us, and the half split of attempt 5 of note
+ripple-limit-cycle at slow_cold_high at 3.07 us.
+
+## Cost in CI
+
+Commit 26e96b8 set chgtol = 1e-15 for every converter bench (signoff/parts/cells.toml),
+together with the reservoir on VSS. Its `.ci/run` on a clean clone was stopped by hand
+after 60 minutes, once the first eight converter decks had given their times. For most of
+that hour 10 to 11 runs shared the 8 cores, three of them outside CI.
+
+| bench | analysis seconds at tt / slow / fast | CI run of commit 15b858a |
+|---|---|---|
+| `loadstep` | 2889 / 3028 / 2699 | 1307 / 1283 / 1256 |
+| `regulate` | 3285 / 3374 / 3171 | 1521 / 1541 / 1409 |
+
+That is 2.1 to 2.4 times as long, of which about 1.3 is the sharing. At 1.7 to 1.8 times
+the converter decks alone come to about 900 CPU-minutes, more than the 8 cores give in
+the 120 minutes that a landing has, so the CI run would have taken about 140 minutes.
+Commit 812fd5d backs out the change, and CI keeps its former options. The mend that
+stands is known (the step must follow the latch nodes that regenerate), but one that
+CI can pay for is not found yet: cheaper settings (a larger chgtol such as 3e-15, or a
+longer step cap now that the truncation test follows the latches) have not been run.

@@ -36,7 +36,7 @@ schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: s
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
-From the CI run of commit 15b858a (.ci/run on a clean clone, 2026-12-25).
+From the CI run of commit 812fd5d (.ci/run on a clean clone, 2026-12-25).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -207,5 +207,8 @@ configuration started `startup_zero_load` 47 minutes into its run, after `comp_c
 samples, the model bench and the logic's commands; the comparator's configuration
 (`comp_offset`, 36 extracted runs) starts then, at the lowest priority. The whole CI run
 took 90 minutes (5411 s), against the plan's 60 and the 120 that a landing has;
-`ci_time` in `signoff/pending` stays open until it is within 60. What was cut before, and
+`ci_time` in `signoff/pending` stays open until it is within 60. The CI run of commit
+812fd5d took 110 minutes (6613 s) with two to seven runs outside CI on the same cores, and
+the same figures. With chgtol = 1e-15, which removes the time-step stops tried, each
+converter deck takes 1.6 to 1.7 times as long (note timestep-collapse-outside-ci). What was cut before, and
 what is left, is in doc/notes/ci-solver-and-step.md and doc/notes/ci-over-time.md.

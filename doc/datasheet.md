@@ -100,9 +100,12 @@ their SPICE netlists.
   phase-1 toggle, whose packet reaches VOUT only as the limiter refills VTOP. Over 4 us
   of `regulate_long` from an enable edge at 1 mA the ripple is 52.5 mV at ss and
   62.0 mV at ff, both at 2.3 V and -40 C, above 50 mV (`signoff sim` at commit 16bf1a2;
-  note ripple-limit-cycle). The pattern is not confined to 2.3 V and -40 C: it reaches
-  about 50 mV at tt as well. The tt run of `regulate_long` stopped at 2.50 us, after
+  note ripple-limit-cycle). The pattern is not confined to 2.3 V and -40 C. It reaches
+  about 50 mV at tt as well (49 to 54 mV in reported runs from an enable edge with a
+  1 mA sink). The tt run of `regulate_long` at commit 16bf1a2 stopped at 2.50 us, after
   44 mV in its first 250 ns window. The 1 us window of `regulate` does not show it.
+  With the reservoir on VSS (attempt 6 of that note, not shipped) the same bench gave
+  34.5 mV at ff, 2.3 V, -40 C and 32.1 mV at tt.
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
 - The limiter's release peak (1.20 to 1.28 V) and its sag on a train of packets exceed
   their budgets, and it draws 13 to 17 uA at zero demand.

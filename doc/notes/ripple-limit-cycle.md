@@ -127,9 +127,16 @@ None is in the shipped circuit.
    lowest VTOP - VOUT of the capability train (1.116 V, limit 1.08 V), and no start into
    the 1 mA sink (note limiter-start-into-load).
 
+   `regulate_long` of commit 26e96b8 (its own options, chgtol 1e-15, `signoff sim`,
+   schematic, comparator extracted) at fast_cold_high reached its end: 34.5 mV over the
+   4 us window (250 ns windows 26.4 to 34.5 mV), mean 0.8997 V, efficiency 65.0 %,
+   stress 1.272 V, in 82,002 points and 9444 s of analysis beside other runs. At tt:
+   32.1 mV (250 ns windows 25.0 to 30.1 mV), mean 0.8973 V, 68.1 %, stress 1.231 V. The
+   slow, fast and slow_cold_high runs were held back for CI's and did not end.
+
 ## Where it stands
 
 The circuit of commit 26e96b8 meets the row at fast_cold_high in every run so far, but
 it cannot be shown at every corner with CI's options, under which its runs stop (finding
-10). With chgtol = 1e-15 they run, but that setting would take CI to about 140 minutes
+10). With chgtol = 1e-15 they run, but that setting would take CI to 130 to 140 minutes
 (note timestep-collapse-outside-ci), so both were backed out together.

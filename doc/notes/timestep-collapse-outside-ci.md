@@ -111,18 +111,18 @@ ripple-limit-cycle at slow_cold_high at 3.07 us.
 
 Commit 26e96b8 set chgtol = 1e-15 for every converter bench (signoff/parts/cells.toml),
 together with the reservoir on VSS. Its `.ci/run` on a clean clone was stopped by hand
-after 60 minutes, once the first eight converter decks had given their times. For most of
-that hour 10 to 11 runs shared the 8 cores, three of them outside CI.
+after 60 minutes, once the first eight converter decks had given their times. The
+`.ci/run` of commit 812fd5d, which backs both out, ran its first eight decks with the
+same sharing of the machine (10 to 11 runs on the 8 cores, three of them outside CI).
 
-| bench | analysis seconds at tt / slow / fast | CI run of commit 15b858a |
+| bench | analysis seconds at tt / slow / fast, chgtol 1e-15 (26e96b8) | the same, CI's options (812fd5d) |
 |---|---|---|
-| `loadstep` | 2889 / 3028 / 2699 | 1307 / 1283 / 1256 |
-| `regulate` | 3285 / 3374 / 3171 | 1521 / 1541 / 1409 |
+| `loadstep` | 2889 / 3028 / 2699 | 1710 / 1757 / 1686 |
+| `regulate` | 3285 / 3374 / 3171 | 2011 / 1979 / 1975 |
 
-That is 2.1 to 2.4 times as long, of which about 1.3 is the sharing. At 1.7 to 1.8 times
-the converter decks alone come to about 900 CPU-minutes, more than the 8 cores give in
-the 120 minutes that a landing has, so the CI run would have taken about 140 minutes.
-Commit 812fd5d backs out the change, and CI keeps its former options. The mend that
-stands is known (the step must follow the latch nodes that regenerate), but one that
-CI can pay for is not found yet: cheaper settings (a larger chgtol such as 3e-15, or a
+chgtol = 1e-15 makes each deck take 1.6 to 1.7 times as long. With the converter decks
+at that rate CI comes to about 130 to 140 minutes, against the 120 that a landing has,
+so commit 812fd5d backs the change out and CI keeps its former options. The mend that
+stands is known (the step must follow the latch nodes that regenerate), but one that CI
+can pay for is not found yet. Cheaper settings (a larger chgtol such as 3e-15, or a
 longer step cap now that the truncation test follows the latches) have not been run.

@@ -209,6 +209,7 @@ samples, the model bench and the logic's commands; the comparator's configuratio
 took 90 minutes (5411 s), against the plan's 60 and the 120 that a landing has;
 `ci_time` in `signoff/pending` stays open until it is within 60. The CI run of commit
 812fd5d took 110 minutes (6613 s) with two to seven runs outside CI on the same cores, and
-the same figures. With chgtol = 1e-15, which removes the time-step stops tried, each
-converter deck takes 1.6 to 1.7 times as long (note timestep-collapse-outside-ci). What was cut before, and
-what is left, is in doc/notes/ci-solver-and-step.md and doc/notes/ci-over-time.md.
+gave the same figures. With chgtol = 1e-15, which removes the time-step stops tried, each
+converter deck takes 1.6 to 1.7 times as long (note timestep-collapse-outside-ci). What
+was cut before, and what is left, is in doc/notes/ci-solver-and-step.md and
+doc/notes/ci-over-time.md.

@@ -104,8 +104,9 @@ their SPICE netlists.
   about 50 mV at tt as well (49 to 54 mV in reported runs from an enable edge with a
   1 mA sink). The tt run of `regulate_long` at commit 16bf1a2 stopped at 2.50 us, after
   44 mV in its first 250 ns window. The 1 us window of `regulate` does not show it.
-  With the reservoir on VSS (attempt 6 of that note, not shipped) the same bench gave
-  34.5 mV at ff, 2.3 V, -40 C and 32.1 mV at tt.
+  With the reservoir on VSS (attempt 6 of that note, commit 26e96b8, not shipped) the
+  same bench gave 34.5 mV at ff, 2.3 V, -40 C and 32.1 mV at tt (`signoff sim`,
+  schematic, comparator extracted, with chgtol 1e-15, which CI does not use).
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
 - The limiter's release peak (1.20 to 1.28 V) and its sag on a train of packets exceed
   their budgets, and it draws 13 to 17 uA at zero demand.

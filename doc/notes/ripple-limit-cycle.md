@@ -136,7 +136,7 @@ None is in the shipped circuit.
 
 ## Where it stands
 
-The circuit of commit 26e96b8 meets the row at fast_cold_high in every run so far, but
-it cannot be shown at every corner with CI's options, under which its runs stop (finding
-10). With chgtol = 1e-15 they run, but that setting would take CI to 130 to 140 minutes
+The circuit of commit 26e96b8 meets the row at fast_cold_high and tt in the runs that
+reached their end, but it cannot be shown at every corner with CI's options, under which
+its runs stop (finding 10). With chgtol = 1e-15 they run, but that setting would take CI to 130 to 140 minutes
 (note timestep-collapse-outside-ci), so both were backed out together.

@@ -93,9 +93,9 @@ VSS (commit 26e96b8 without its VLIM and zero-resistor changes).
 | run | CI options | change | result |
 |---|---|---|---|
 | `loss` at tt | stopped at 428.137 ns | `itl4=4` | the same stop |
-| `loss` at tt | | `maxord=1` | no stop in 24 CPU-minutes (the stop came after 315 s), ended by hand |
+| `loss` at tt | | `maxord=1` | no stop in 24 CPU-minutes (the stop came after 315 s of analysis), ended by hand |
 | `regulate_long` at fast | stopped at 602.873 ns | `itl4=4` | the same stop |
-| `regulate_long` at fast | | `maxord=1` | no stop in 22 CPU-minutes (the stop came after 399 s), ended by hand |
+| `regulate_long` at fast | | `maxord=1` | no stop in 22 CPU-minutes (the stop came after 399 s of analysis), ended by hand |
 | `regulate` at slow_fast_passives | stopped at 790.716 ns | `maxord=1` | stopped at 428.263 ns |
 | `regulate` at fast_hot_low | stopped at 777.751 ns | `chgtol=1e-15` | reached 2.1 us, 28,968 points against 8,500 a microsecond before the stop |
 | `loss` at tt, `regulate_long` at fast and slow, `regulate` at slow_fast_passives | stopped at 0.43 to 1.17 us (315 to 902 s) | `chgtol=1e-15` | no stop in 41 CPU-minutes, ended by hand |
@@ -103,9 +103,9 @@ VSS (commit 26e96b8 without its VLIM and zero-resistor changes).
 
 With chgtol = 1e-15 a quarter of the points of `regulate` at fast_hot_low are shorter
 than 20 ps, and the run takes about 60 % more points than with the default. It does not
-remove every stop on its own either: in the runs of note ripple-limit-cycle `regulate_long` at slow
-with chgtol = 1e-15 stopped at 2.13 us, and the half split of attempt 5 of note
-ripple-limit-cycle at slow_cold_high at 3.07 us.
+remove every stop on its own either. In the runs of note ripple-limit-cycle with chgtol =
+1e-15, `regulate_long` at slow stopped at 2.13 us, and the half split of attempt 5 at
+slow_cold_high stopped at 3.07 us.
 
 ## Cost in CI
 

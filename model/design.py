@@ -142,7 +142,7 @@ def values():
         "c_hold_drawn": mim_between(comparator, "comparator", "gp", "vss"),
         "ratio": ratio,
         "r_divider": resistance,
-        "c_reservoir_drawn": mim_between(read("spice/limiter.spice"), "limiter", "vtop", "vout"),
+        "c_reservoir_drawn": mim_between(read("spice/limiter.spice"), "limiter", "vtop", "vss"),
     }
     return result
 

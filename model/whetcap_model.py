@@ -289,8 +289,10 @@ def simulate(p, clocks, seed=1, steps=50, vstart=None, noise=True):
         i_divider = vout / p.r_divider
 
         # update the nodes and the energy count
-        vdiff += ((i_pass - i_clamp) * dt - q_top) / p.c_reservoir
-        vout += ((i_pass - i_load - i_divider) * dt - q_top + q_out) / p.c_out
+        # the reservoir stands on VSS, so only the clamp and the cells feed VOUT
+        dvout = ((i_clamp - i_load - i_divider) * dt + q_out) / p.c_out
+        vdiff += ((i_pass - i_clamp) * dt - q_top) / p.c_reservoir - dvout
+        vout += dvout
 
         energy_in += p.vin * (i_pass * dt + q_control + p.i_quiescent * dt)
         energy_out += vout * i_load * dt

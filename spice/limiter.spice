@@ -58,15 +58,18 @@ XMNS XS ND VSS VSS sg13_hv_nmos w=16u l=4u
 XMPS VS40 DV VIN VIN sg13_hv_pmos w=1u l=2u
 
 * sense string at 2 uA from VTOP to XS and shift at 0.5 uA from VOUT to VS:
-* VLIM = (4 x 934 + 578)/2308 VREF = 1.87 VREF (1.12 V), short of the plan's
+* VLIM = (4 x 910 + 578)/2308 VREF = 1.83 VREF (1.10 V), short of the plan's
 * 23/12 VREF, with XUP 40 mV above XS for the sag detector and VS40 40 mV
 * above VS for the clamp
+* XR2 872 um sets VLIM 1.10 V, so that the release at the end of the start-up
+* ramp holds VTOP - VOUT to 1.24 V and a phase-2 switch to 1.27 V at ff, 2.3 V,
+* -40 C
 * every amplifier compares a string node with one 0.15 V above VOUT, so the
 * error stays valid from VTOP = VOUT = 0, where a string to ground alone
 * rested on ground beside VOUT and the loop saw no error
 * the string sits over a well tied to VTOP and the shift over one tied to
 * VOUT, so their own capacitance makes XS and VS follow instead of lagging
-XR2 VTS XUP VTS rppd w=0.5u l=896u
+XR2 VTS XUP VTS rppd w=0.5u l=872u
 XRUP XUP XS VTS rppd w=0.5u l=38u
 XCFF VTS XS cap_cmim w=7u l=7u
 XRS VS VOUT VOUT rppd w=0.5u l=578u
@@ -107,9 +110,11 @@ XMBS BB ND VSS VSS sg13_hv_nmos w=2u l=4u
 XMBD BB BB VIN VIN sg13_hv_pmos w=1u l=1u
 XMBT T1 BB VIN VIN sg13_hv_pmos w=1.6u l=1u
 
-* PI network: 220 kohm and 11 pF put the zero below the 100 kHz crossover
+* PI network: 225 kohm and 11 pF put the zero below the 100 kHz crossover
 * at zero demand
-XRZ O OZ VSS rppd w=0.5u l=423u
+* 435 um holds the crossover at 0.1 mA and fast at 2.04 MHz with 46.2 deg;
+* 445 um would leave 45.3 deg
+XRZ O OZ VSS rppd w=0.5u l=435u
 XCC1 OZ VSS cap_cmim w=75u l=50u
 XCC2 OZ VSS cap_cmim w=75u l=50u
 * during the soft start the tail is five times larger and XRZ is shunted by
@@ -215,44 +220,53 @@ XMPW PFD PRE VSS VSS sg13_hv_nmos w=2u l=0.45u
 * sink clamp from VTOP to VOUT
 XMC VTOP CG VOUT VOUT sg13_hv_nmos w=100u l=0.45u ng=10
 
-* ties VTOP to VOUT while EN is low
-XMTIE VTOP QB VOUT VOUT sg13_hv_nmos w=60u l=0.45u ng=6
+* disable path, VTOP emptied to VSS while EN is low
+* The reservoir sits on VSS, so a tie to VOUT would dump its 0.34 nC into the
+* output. XMDD pulls VTOP down until its gate drive matches the replica XMDR,
+* which stands on VOUT with a few uA, so the pull fades as VTOP reaches VOUT.
+XMDR VG VG VOUT VOUT sg13_hv_pmos w=200u l=0.45u ng=20
+XRDR VG VGS VSS rppd w=0.5u l=400u
+XMDRS VGS QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* matched to the replica; about 1 mA at the first instant
+XMDD DD VG VTOP VTOP sg13_hv_pmos w=200u l=0.45u ng=20
+XMDDS DD QB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 
-* reservoir, 36 x 8.4 pF from VTOP to VOUT
-XCT1 VTOP VOUT cap_cmim w=75u l=75u
-XCT2 VTOP VOUT cap_cmim w=75u l=75u
-XCT3 VTOP VOUT cap_cmim w=75u l=75u
-XCT4 VTOP VOUT cap_cmim w=75u l=75u
-XCT5 VTOP VOUT cap_cmim w=75u l=75u
-XCT6 VTOP VOUT cap_cmim w=75u l=75u
-XCT7 VTOP VOUT cap_cmim w=75u l=75u
-XCT8 VTOP VOUT cap_cmim w=75u l=75u
-XCT9 VTOP VOUT cap_cmim w=75u l=75u
-XCT10 VTOP VOUT cap_cmim w=75u l=75u
-XCT11 VTOP VOUT cap_cmim w=75u l=75u
-XCT12 VTOP VOUT cap_cmim w=75u l=75u
-XCT13 VTOP VOUT cap_cmim w=75u l=75u
-XCT14 VTOP VOUT cap_cmim w=75u l=75u
-XCT15 VTOP VOUT cap_cmim w=75u l=75u
-XCT16 VTOP VOUT cap_cmim w=75u l=75u
-XCT17 VTOP VOUT cap_cmim w=75u l=75u
-XCT18 VTOP VOUT cap_cmim w=75u l=75u
-XCT19 VTOP VOUT cap_cmim w=75u l=75u
-XCT20 VTOP VOUT cap_cmim w=75u l=75u
-XCT21 VTOP VOUT cap_cmim w=75u l=75u
-XCT22 VTOP VOUT cap_cmim w=75u l=75u
-XCT23 VTOP VOUT cap_cmim w=75u l=75u
-XCT24 VTOP VOUT cap_cmim w=75u l=75u
-XCT25 VTOP VOUT cap_cmim w=75u l=75u
-XCT26 VTOP VOUT cap_cmim w=75u l=75u
-XCT27 VTOP VOUT cap_cmim w=75u l=75u
-XCT28 VTOP VOUT cap_cmim w=75u l=75u
-XCT29 VTOP VOUT cap_cmim w=75u l=75u
-XCT30 VTOP VOUT cap_cmim w=75u l=75u
-XCT31 VTOP VOUT cap_cmim w=75u l=75u
-XCT32 VTOP VOUT cap_cmim w=75u l=75u
-XCT33 VTOP VOUT cap_cmim w=75u l=75u
-XCT34 VTOP VOUT cap_cmim w=75u l=75u
-XCT35 VTOP VOUT cap_cmim w=75u l=75u
-XCT36 VTOP VOUT cap_cmim w=75u l=75u
+* reservoir, 36 x 8.4 pF from VTOP to VSS, so that a phase-1 packet reaches VOUT
+* at once and not only as the limiter refills VTOP
+XCT1 VTOP VSS cap_cmim w=75u l=75u
+XCT2 VTOP VSS cap_cmim w=75u l=75u
+XCT3 VTOP VSS cap_cmim w=75u l=75u
+XCT4 VTOP VSS cap_cmim w=75u l=75u
+XCT5 VTOP VSS cap_cmim w=75u l=75u
+XCT6 VTOP VSS cap_cmim w=75u l=75u
+XCT7 VTOP VSS cap_cmim w=75u l=75u
+XCT8 VTOP VSS cap_cmim w=75u l=75u
+XCT9 VTOP VSS cap_cmim w=75u l=75u
+XCT10 VTOP VSS cap_cmim w=75u l=75u
+XCT11 VTOP VSS cap_cmim w=75u l=75u
+XCT12 VTOP VSS cap_cmim w=75u l=75u
+XCT13 VTOP VSS cap_cmim w=75u l=75u
+XCT14 VTOP VSS cap_cmim w=75u l=75u
+XCT15 VTOP VSS cap_cmim w=75u l=75u
+XCT16 VTOP VSS cap_cmim w=75u l=75u
+XCT17 VTOP VSS cap_cmim w=75u l=75u
+XCT18 VTOP VSS cap_cmim w=75u l=75u
+XCT19 VTOP VSS cap_cmim w=75u l=75u
+XCT20 VTOP VSS cap_cmim w=75u l=75u
+XCT21 VTOP VSS cap_cmim w=75u l=75u
+XCT22 VTOP VSS cap_cmim w=75u l=75u
+XCT23 VTOP VSS cap_cmim w=75u l=75u
+XCT24 VTOP VSS cap_cmim w=75u l=75u
+XCT25 VTOP VSS cap_cmim w=75u l=75u
+XCT26 VTOP VSS cap_cmim w=75u l=75u
+XCT27 VTOP VSS cap_cmim w=75u l=75u
+XCT28 VTOP VSS cap_cmim w=75u l=75u
+XCT29 VTOP VSS cap_cmim w=75u l=75u
+XCT30 VTOP VSS cap_cmim w=75u l=75u
+XCT31 VTOP VSS cap_cmim w=75u l=75u
+XCT32 VTOP VSS cap_cmim w=75u l=75u
+XCT33 VTOP VSS cap_cmim w=75u l=75u
+XCT34 VTOP VSS cap_cmim w=75u l=75u
+XCT35 VTOP VSS cap_cmim w=75u l=75u
+XCT36 VTOP VSS cap_cmim w=75u l=75u
 .ends limiter_core

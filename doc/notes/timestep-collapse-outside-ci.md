@@ -126,3 +126,34 @@ so commit 812fd5d backs the change out and CI keeps its former options. The mend
 stands is known (the step must follow the latch nodes that regenerate), but one that CI
 can pay for is not found yet. Cheaper settings (a larger chgtol such as 3e-15, or a
 longer step cap now that the truncation test follows the latches) have not been run.
+
+## A cheaper charge tolerance, and the fix taken
+
+Copies of `signoff sim` decks, run by hand to 1.0 to 1.3 us with one thread, nine side
+by side (commit d8f7fcf for the shipped circuit, and the reservoir on VSS of commit
+26e96b8 with its VLIM and zero-resistor changes for the last rows):
+
+| run | CI's options | chgtol 3e-15 |
+|---|---|---|
+| `loss` at tt | stopped at 428.137 ns | stopped at 428.316 ns |
+| `regulate_long` at fast | stopped at 602.873 ns | reached 1.2 us |
+| `regulate` at slow_fast_passives | stopped at 790.716 ns | reached 1.2 us |
+| `regulate` at fast_hot_low | stopped at 777.751 ns | reached 1.2 us |
+| `startup_zero_load` at tt, reservoir on VSS | reached 1.3 us (520 CPU s) | reached 1.3 us (637 CPU s) |
+
+The cost, `regulate` at tt with the reservoir on VSS, to 1 us in the same batch:
+
+| chgtol | CPU seconds | time points | against CI's options |
+|---|---|---|---|
+| 1e-14 (the default, CI's options before) | 557 | 8,299 | 1 |
+| 3e-15 | 690 | 10,684 | 1.24 |
+| 1e-15 | 871 | 13,731 | 1.56 |
+
+chgtol = 3e-15 costs a quarter more but does not pass the stop in `loss`, so it is not
+enough. Every converter bench now runs with chgtol = 1e-15 (signoff/parts/cells.toml),
+the setting that passed every stop tried here. To pay for it within CI's time, the
+zero-load start is a configuration of its own (signoff/zero_load.toml), which CI starts
+beside the converter's: inside the converter's configuration signoff started its three
+4.1 us runs last, and they ended CI (README, Simulation cost). chgtol = 1e-15 is not
+proof against every stop: in note ripple-limit-cycle two runs with it stopped, one of
+them `regulate_long` at slow on the shipped circuit of that time.

@@ -62,7 +62,7 @@ Findings of the plan review
    * - 6
      - EN falling strands the upper domain; flying capacitors reach 1.47 V.
      - high
-     - sg13_hv switch ties VTOP to VOUT when EN falls.
+     - sg13_hv disable path pulls VTOP down to VOUT, into VSS, when EN falls.
      - ``stress_startup`` (disable at 3 us, restart at 4 us)
      - yes
    * - 7

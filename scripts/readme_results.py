@@ -10,16 +10,29 @@ END = "<!-- end of results -->"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="readme_results")
-    parser.add_argument("table", help="spec/table.md of a signoff run")
+    parser.add_argument("tables", nargs="+",
+                        help="spec/table.md of each configuration's signoff run, in the order to print")
     parser.add_argument("--run", required=True, help="words naming the run: command, date, commit")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
 
-    # read the table and check its header
-    table = Path(args.table).read_text().strip()
-    if not table.startswith("| Row | Limit | Worst |"):
-        print(f"readme_results: {args.table} is not a signoff spec table", file=sys.stderr)
-        return 1
+    # read each table and check its header; the first keeps its header and rule, the
+    # others give their rows only
+    lines = []
+    for name in args.tables:
+        path = Path(name)
+        if not path.is_file():
+            print(f"readme_results: {name} does not exist", file=sys.stderr)
+            return 1
+        rows = path.read_text().strip().splitlines()
+        if len(rows) < 3 or not rows[0].startswith("| Row | Limit | Worst |") or not rows[1].startswith("|---"):
+            print(f"readme_results: {name} is not a signoff spec table", file=sys.stderr)
+            return 1
+        if lines and rows[0] != lines[0]:
+            print(f"readme_results: {name} has other columns than {args.tables[0]}", file=sys.stderr)
+            return 1
+        lines.extend(rows if not lines else rows[2:])
+    table = "\n".join(lines)
 
     # replace the block between the markers
     readme = Path(args.readme).read_text()

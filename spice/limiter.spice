@@ -230,6 +230,11 @@ XMDRS VGS QB VSS VSS sg13_hv_nmos w=1u l=0.5u
 * matched to the replica; about 1 mA at the first instant
 XMDD DD VG VTOP VTOP sg13_hv_pmos w=200u l=0.45u ng=20
 XMDDS DD QB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
+* weak tie, W/L 0.03: holds VTOP at VOUT once the pull has faded, so that VTOP has a
+* DC path while EN is low (without it the operating point of startup_zero_load at
+* slow did not converge); far weaker than the pull, so the reservoir's charge still
+* goes to VSS
+XMTIEW VTOP QB VOUT VOUT sg13_hv_nmos w=0.3u l=10u
 
 * reservoir, 36 x 8.4 pF from VTOP to VSS, so that a phase-1 packet reaches VOUT
 * at once and not only as the limiter refills VTOP

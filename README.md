@@ -136,9 +136,9 @@ Two commands do all set-up on a fresh machine:
 | `make test` | installs the Python packages, builds, and runs the tests of the measurements and scripts |
 
 `.ci/run` does the same set-up, then runs `signoff run` on every configuration in
-`signoff/` (`whetcap.toml` of kind models for the converter, `comparator.toml` of kind
-analog for the drawn comparator), prints the CPU time of every simulation and prints
-`signoff/pending`.
+`signoff/` (`whetcap.toml` of kind models for the converter, `zero_load.toml` for the
+converter's start from zero load, `comparator.toml` of kind analog for the drawn
+comparator), prints the analysis time of every simulation and prints `signoff/pending`.
 
 ## Runs outside CI
 

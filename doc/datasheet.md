@@ -22,7 +22,7 @@ Limitations).
 | VSS | supply | 0 V | ground |
 | VOUT | output | 0.9 V | regulated output, 500 pF on chip |
 | CLK | input | 1.08 to 1.26 V | 80 MHz clock |
-| EN | input | 1.08 to 1.26 V | enable; low ties VTOP to VOUT and holds the logic in reset. Hold it low until VIN is within 2.1 to 2.3 V |
+| EN | input | 1.08 to 1.26 V | enable; low pulls VTOP down to VOUT and holds the logic in reset. Hold it low until VIN is within 2.1 to 2.3 V |
 | VREF | input | 0.600 V | reference, 1 pF on chip |
 | MODE13 | input | 1.08 to 1.26 V | 1/3 mode select; not built, keep it low |
 | READY | output | VCTL | high once calibration is done and regulation runs |
@@ -47,7 +47,8 @@ clocks, precharges every flying capacitor in phase 1, waits ten clocks while the
 refills its reservoir, and calibrates the comparator with both inputs shorted to VREF.
 It then releases units 1 and 3 to phase 2, so that the units sit in alternate phases,
 and raises READY about 41 clocks after reset release. READY turns the shunt off and
-regulation starts. When EN falls, every unit returns to phase 2 and VTOP is tied to VOUT.
+regulation starts. When EN falls, every unit returns to phase 2 and the limiter's disable path pulls VTOP
+down to VOUT, taking the reservoir's charge to VSS.
 
 The start-up time runs from the EN edge until READY is high and the output, averaged over
 100 ns (eight clocks), stays within 2 % of 0.9 V (0.882 to 0.918 V). The band applies to
@@ -108,8 +109,11 @@ their SPICE netlists.
   same bench gave 34.5 mV at ff, 2.3 V, -40 C and 32.1 mV at tt (`signoff sim`,
   schematic, comparator extracted, with chgtol 1e-15, which CI does not use).
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
-- The limiter's release peak (1.20 to 1.28 V) and its sag on a train of packets exceed
-  their budgets, and it draws 13 to 17 uA at zero demand.
+- The limiter's release peak (1.20 to 1.26 V) and its sag on a train of packets exceed
+  their budgets, and it draws 16 to 17 uA at zero demand. On its own, with VOUT held near
+  0 V by the load, it does not start within 0.5 us: 2.14 us at tt and no start into a
+  1 mA sink at fast (`limiter_start`; note limiter-start-into-load). In the converter the
+  units' precharge lifts VOUT.
 - At slow the logic's two-high stacks are kicked past the thin-oxide rating before
   READY: 1.40 V at the clock gate's stack in `regulate` and `loadstep`, 1.33 V in an
   XNOR cell in `startup`.

@@ -28,7 +28,7 @@ from a fixed seed. A fire toggles the next unit in the logic's order (0 1 2 3 1 
 the following falling edge, after the logic delay and the unit's own delay. Between
 events each flying capacitor relaxes exponentially through its switches toward VTOP - VOUT
 in phase 1 or VOUT in phase 2. A toggle also moves the plate and driver charges measured
-on the unit. VTOP floats on its reservoir above VOUT and is fed by a limiter with a
+on the unit. VTOP stands on its reservoir to VSS, above VOUT, and is fed by a limiter with a
 proportional and an integral term, plus a clamp above VLIM + 40 mV. Input energy counts
 the limiter's current from VIN, the drive charge from VCTL and the quiescent current, all
 at VIN.

@@ -35,14 +35,26 @@ The start at fast was not changed in the third revision. `signoff sim signoff/wh
 
 ## With the reservoir on VSS
 
-Attempt 6 of note ripple-limit-cycle (commit 26e96b8, backed out in commit 812fd5d) moved
-the reservoir from VOUT to VSS. In this bench the output then gets charge only through
-the clamp, since there are no switched-capacitor units to lift it. Into 900 ohm the
-start at fast took 0.823 us as before. Into the 1 mA sink, VTOP - VOUT rested at 0.386 V
-at fast and never reached VLIM, so the bench gave no start time (`signoff sim` of
-`limiter_start` at fast, commit 26e96b8 with the zero resistor at 445 um). With the
-reservoir across VTOP and VOUT, the pass current carries VOUT above the sink's 50 mV
-compliance through the reservoir itself. Half of the squares on VOUT also gave no start.
-In the whole converter the units lift VOUT, and `regulate_long` started into its 1 mA
-sink, which is present from the enable edge. No change to the limiter was tried for this
-case, which the circuit must meet before the reservoir can move.
+Commit 57d592a moved the reservoir from VOUT to VSS (note ripple-limit-cycle, attempt 6).
+In this bench the output then gets charge only through the clamp, since there are no
+switched-capacitor units to lift it, and VOUT stays within a few millivolts of 0 V under
+either load. `signoff sim signoff/whetcap.toml limiter_start` at that commit, schematic:
+
+| corner | 900 ohm: settled, time | 1 mA sink: settled, time | row figure |
+|---|---|---|---|
+| tt | 0.945 V, 2.11 us | 0.957 V, 2.14 us | 2.14 us |
+| slow | 1.048 V, 1.43 us | 1.047 V, 1.43 us | 1.43 us |
+| fast | 1.076 V, 0.86 us | 0.352 V, no start | 1000 us (the bench's mark for no start) |
+
+The shipped circuit before it gave 0.40 to 0.83 us, so the row's miss grows. A copy of
+the deck at tt with 900 ohm, run alone with its nodes written, shows no start at all in
+the sense that the row means: VTOP rose to 0.81 V by 1.0 us and then crept to 0.98 V at
+3 us with almost no current from VIN, while VOUT sat at 1 to 60 mV. The "settled" value
+of the bench is the mean of 2.5 to 3 us, not VLIM. The string's tap XS rested at 70 to
+100 mV, under the shifted node VS (150 mV), so the error amplifier saw the full error,
+yet the pass stayed nearly off. Why it does, with the reservoir on VSS and not with it on
+VOUT, is not found yet. In the whole converter the units' precharge lifts VOUT, and the
+converter benches start into their 1 mA sink (the CI run of commit 57d592a gives their
+start-up figures). The architecture asks for a limiter that starts from VTOP = VOUT = 0
+into either load by itself, so the row stays pending with these figures, and the limiter
+needs its start from a held-down VOUT mended.

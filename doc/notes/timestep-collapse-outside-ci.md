@@ -120,12 +120,10 @@ same sharing of the machine (10 to 11 runs on the 8 cores, three of them outside
 | `loadstep` | 2889 / 3028 / 2699 | 1710 / 1757 / 1686 |
 | `regulate` | 3285 / 3374 / 3171 | 2011 / 1979 / 1975 |
 
-chgtol = 1e-15 makes each deck take 1.6 to 1.7 times as long. With the converter decks
-at that rate CI comes to about 130 to 140 minutes, against the 120 that a landing has,
-so commit 812fd5d backs the change out and CI keeps its former options. The mend that
-stands is known (the step must follow the latch nodes that regenerate), but one that CI
-can pay for is not found yet. Cheaper settings (a larger chgtol such as 3e-15, or a
-longer step cap now that the truncation test follows the latches) have not been run.
+chgtol = 1e-15 made each deck take 1.6 to 1.7 times as long. With the converter decks
+at that rate and the runs in their former order CI came to about 130 to 140 minutes,
+against the 120 that a landing has, so commit 812fd5d backed the change out. What
+followed is below.
 
 ## A cheaper charge tolerance, and the fix taken
 

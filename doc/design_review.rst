@@ -230,19 +230,20 @@ Findings of the project
        1.45 us), and so did one ``comp_cal`` sample at fast. Trapezoidal integration
        passed the point where Gear stopped.
      - medium
-     - Not settled in this cut; the integration method of the converter benches is
-       for the next issue.
+     - Gear with chgtol 1e-15 in every converter bench, so that the step follows the
+       latch nodes as they regenerate (note timestep-collapse-outside-ci); not proof
+       against every stop, so it stays pending.
      - ``regulate``, ``loadstep``, ``comp_cal`` at slow and fast
-     - yes (no figure at slow, pending)
+     - yes (pending ``timestep_collapse``)
    * - P14
      - Bursts that begin with a phase-1 toggle hold a 52 to 62 mV limit cycle over 4 us
        at 2.3 V and -40 C, and about 50 mV at tt.
      - high
-     - Not fixed; six attempts in note ripple-limit-cycle. The sixth, the reservoir on
-       VSS with a disable path, lowers it to 35 mV at ff, 2.3 V, -40 C, but its runs
-       need a charge tolerance that CI cannot pay for yet (P13), so it is not shipped.
+     - Reservoir on VSS with a disable path (attempt 6, note ripple-limit-cycle): 26.6 to
+       38.5 mV at five corners, with chgtol 1e-15 in every bench. It costs 1.1 % of
+       efficiency at fast and raises the zero-load band; both pending.
      - ``ripple_long`` (``make ripple-long``)
-     - no (outside CI, pending)
+     - yes (outside CI)
 
 Review of the changed plan
 --------------------------

@@ -36,23 +36,23 @@ schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: s
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
-From the CI run of commit 812fd5d (.ci/run on a clean clone, 2026-12-25).
+From the CI run of commit 690e3f0 (`.ci/run` on a clean clone, 2026-12-26), converter and zero-load configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: output mean within 20 mV of 0.9 V at 1 mA | at least 0.88, at most 0.92 | 0.89813 | V | tt | 0.89813 | 0.89813 | met on the schematic |
-| Output voltage averaged over the ripple, within 20 mV of 0.9 V at 1 mA (main function at every corner) | at least 0.88, at most 0.92 | 0.89497 | V | fast | 0.89497 | 0.89814 | met on the schematic |
-| Output ripple, peak to peak, at 1 mA | at most 50 | 38.485 | mV | fast | 14.181 | 38.485 | met on the schematic |
-| Efficiency at 0.9 V and 1 mA, all input current counted | at least 60 | 61.026 | % | fast | 61.026 | 68.193 | met on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device while regulating at 1 mA | at most 1.3 | 1.4033 | V | slow | 1.2598 | 1.4033 | missed on the schematic |
-| Undershoot below the pre-step minimum, 0.1 to 1 mA load step with a 10 ns edge | at most 60 | 47.636 | mV | tt | 19.826 | 47.636 | met on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the load step | at most 1.3 | 1.4031 | V | slow | 1.246 | 1.4031 | missed on the schematic |
-| From enable to calibration done and output within 2% of 0.9 V, at 1 mA | at most 2 | 0.98679 | us | fast | 0.93894 | 0.98679 | met on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device from enable through start-up, disable and restart | at most 1.3 | 1.3333 | V | slow | 1.2732 | 1.3333 | missed on the schematic |
+| Main function at typical: output mean within 20 mV of 0.9 V at 1 mA | at least 0.88, at most 0.92 | 0.89518 | V | tt | 0.89518 | 0.89518 | met on the schematic |
+| Output voltage averaged over the ripple, within 20 mV of 0.9 V at 1 mA (main function at every corner) | at least 0.88, at most 0.92 | 0.89321 | V | slow | 0.89321 | 0.89518 | met on the schematic |
+| Output ripple, peak to peak, at 1 mA | at most 50 | 32.311 | mV | slow | 12.885 | 32.311 | met on the schematic |
+| Efficiency at 0.9 V and 1 mA, all input current counted | at least 60 | 59.931 | % | fast | 59.931 | 69.031 | missed on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device while regulating at 1 mA | at most 1.3 | 1.5247 | V | slow | 1.2494 | 1.5247 | missed on the schematic |
+| Undershoot below the pre-step minimum, 0.1 to 1 mA load step with a 10 ns edge | at most 60 | 24.03 | mV | tt | 17.293 | 24.03 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the load step | at most 1.3 | 1.5246 | V | slow | 1.2475 | 1.5246 | missed on the schematic |
+| From enable to calibration done and output within 2% of 0.9 V, at 1 mA | at most 2 | 1.0018 | us | fast | 0.95577 | 1.0018 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device from enable through start-up, disable and restart | at most 1.3 | 1.3405 | V | slow | 1.2589 | 1.3405 | missed on the schematic |
 | Input current at zero load, regulating | at most 40 |  | uA |  |  |  | not measured |
 | Comparator offset after calibration, referred to its input, every sample of a fixed-seed mismatch run | at most 2 | 3.71 | mV | fast sample 11 | 0.21 | 3.71 | missed on the schematic |
 | Comparator offset before calibration (reported, no limit) | no limit | 3.993 | mV | tt sample 1 | 0.693 | 10.593 | measured on the schematic (stretch) |
-| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 45.84 | deg | fast | 45.84 | 69.59 | met on the schematic |
+| Phase margin of the top-rail limiter loop, worst over its load range | at least 45 | 46.203 | deg | fast | 46.203 | 55.335 | met on the schematic |
 | The self-biased reference leaves its zero-current state from an all-zero start (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model mean output error against the transistors' at the same corner | at most 5 |  | mV |  |  |  | not measured |
 | Self-checking bench of the control logic around its reference model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -64,46 +64,46 @@ From the CI run of commit 812fd5d (.ci/run on a clean clone, 2026-12-25).
 | Worst hold slack at the slow corner, 5% derate | at least 0 | 0.391 | ns | tt | 0.391 | 0.391 | met |
 | Worst setup slack at the fast corner, 5% derate | at least 0 | 1.312 | ns | tt | 1.312 | 1.312 | met |
 | Worst hold slack at the fast corner, 5% derate | at least 0 | 0.16 | ns | tt | 0.16 | 0.16 | met |
-| Efficiency at typical and 2.2 V (stretch) | at least 75 | 65.522 | % | tt | 65.522 | 65.522 | missed on the schematic (stretch) |
+| Efficiency at typical and 2.2 V (stretch) | at least 75 | 66.943 | % | tt | 66.943 | 66.943 | missed on the schematic (stretch) |
 | Regulation at 0.6 V in 1/3 mode at 1 mA (stretch) | at least 0.58, at most 0.62 |  | V |  |  |  | not measured (stretch) |
-| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through start-up, disable and restart at zero load | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| From enable to the output first in band after READY, at zero load, both enables | at most 2 | 1.0213 | us | slow | 0.79212 | 1.0213 | met on the schematic |
-| Lowest output once it has reached 0.88 V, at zero load, both enables | at least 0.88 | 0.88 | V | tt | 0.88 | 0.88 | met on the schematic |
-| Highest output once it has reached 0.88 V, at zero load, both enables | at most 0.95 | 0.95562 | V | fast | 0.94808 | 0.95562 | missed on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the zero-load start, disable and restart | at most 1.3 | 1.3311 | V | slow | 1.2732 | 1.3311 | missed on the schematic |
-| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.0605 | MHz | fast | 2.0605 | 2.5007 | met on the schematic |
-| Largest VTOP - VOUT while enabled, soft start and demand steps included | at most 1.21 | 1.28 | V | fast | 1.1998 | 1.28 | missed on the schematic |
-| Largest sag of VTOP - VOUT for demand steps of 0 to 3 mA and 0.05 to 0.5 mA | at most 0.1 | 0.30323 | V | slow | 0.24922 | 0.30323 | missed on the schematic |
-| Sag of VTOP - VOUT at the start of each packet, 0.05 to 0.5 mA train of 20 pC packets | at most 25 | 60.131 | mV | fast | 17.991 | 60.131 | missed on the schematic |
-| Limiter current from VIN at zero demand | at most 8 | 17.185 | uA | fast | 13.056 | 17.185 | missed on the schematic |
-| From enable to VTOP - VOUT within 2 % of its settled value, VTOP = VOUT = 0 at enable, into 900 ohm and into 1 mA | at most 0.5 | 0.82841 | us | fast | 0.39829 | 0.82841 | missed on the schematic |
-| Lowest VTOP - VOUT before a packet, 16 pC every 25 ns (0.64 mA) with VOUT at 0.88 V, which 1.3 mA out at the weakest switches needs | at least 1.08 | 1.1162 | V | fast | 1.1162 | 1.1663 | met on the schematic |
-| Pass current slew on a rising demand | at least 20 | 268.24 | uA/ns | slow | 268.24 | 347.52 | met on the schematic |
-| Pass current slew on a falling demand | at least 20 | 40.034 | uA/ns | slow | 40.034 | 94.103 | met on the schematic |
+| Limiter loop crossover at 0.1 mA of demand | at least 2 | 2.0413 | MHz | fast | 2.0413 | 2.8302 | met on the schematic |
+| Largest VTOP - VOUT while enabled, soft start and demand steps included | at most 1.21 | 1.2636 | V | fast | 1.1984 | 1.2636 | missed on the schematic |
+| Largest sag of VTOP - VOUT for demand steps of 0 to 3 mA and 0.05 to 0.5 mA | at most 0.1 | 0.31318 | V | fast | 0.26511 | 0.31318 | missed on the schematic |
+| Sag of VTOP - VOUT at the start of each packet, 0.05 to 0.5 mA train of 20 pC packets | at most 25 | 53.009 | mV | fast | 48.176 | 53.009 | missed on the schematic |
+| Limiter current from VIN at zero demand | at most 8 | 16.811 | uA | fast | 15.903 | 16.811 | missed on the schematic |
+| From enable to VTOP - VOUT within 2 % of its settled value, VTOP = VOUT = 0 at enable, into 900 ohm and into 1 mA | at most 0.5 | 1000 | us | fast | 1.4345 | 1000 | missed on the schematic |
+| Lowest VTOP - VOUT before a packet, 16 pC every 25 ns (0.64 mA) with VOUT at 0.88 V, which 1.3 mA out at the weakest switches needs | at least 1.08 | 1.096 | V | fast | 1.096 | 1.1462 | met on the schematic |
+| Pass current slew on a rising demand | at least 20 | 300.39 | uA/ns | slow | 300.39 | 381.75 | met on the schematic |
+| Pass current slew on a falling demand | at least 20 | 77.455 | uA/ns | fast | 77.455 | 99.621 | met on the schematic |
 | Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, while regulating at 1 mA | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through the load step | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, from enable through start-up, disable and restart at 1 mA | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Output held below the set point while 3 mA of start-up charge flows in | at most 0.9 | 0.88421 | V | fast | 0.88121 | 0.88421 | met on the schematic |
-| Output at READY, 300 ns after the inflow stops (architecture: released at about 0.87 V) | at least 0.82 | 0.83185 | V | tt | 0.83185 | 0.88629 | met on the schematic |
-| Output at READY, below the set point so that regulation starts with a fire | at most 0.9 | 0.88629 | V | fast | 0.83185 | 0.88629 | met on the schematic |
+| Output held below the set point while 3 mA of start-up charge flows in | at most 0.9 | 0.88418 | V | fast | 0.88122 | 0.88418 | met on the schematic |
+| Output at READY, 300 ns after the inflow stops (architecture: released at about 0.87 V) | at least 0.82 | 0.83185 | V | tt | 0.83185 | 0.88632 | met on the schematic |
+| Output at READY, below the set point so that regulation starts with a fire | at most 0.9 | 0.88632 | V | fast | 0.83185 | 0.88632 | met on the schematic |
 | Shunt current from VOUT while READY is high or EN is low | at most 100 | 0.37884 | nA | fast | 0.036251 | 0.37884 | met on the schematic |
-| Shunt current from VIN while READY is high | at most 100 | 80.581 | nA | fast | 31.342 | 80.581 | met on the schematic |
-| Lowest VCTL while PG is high, zero to full control load, disable and restart | at least 0.92 | 0.92525 | V | fast | 0.92525 | 0.93235 | met on the schematic |
+| Shunt current from VIN while READY is high | at most 100 | 80.23 | nA | fast | 31.341 | 80.23 | met on the schematic |
+| Lowest VCTL while PG is high, zero to full control load, disable and restart | at least 0.92 | 0.9253 | V | fast | 0.9253 | 0.93235 | met on the schematic |
 | Highest VCTL over the whole run, start-up, load steps, disable and restart | at most 0.975 | 0.97096 | V | fast | 0.96676 | 0.97096 | met on the schematic |
-| Highest PG while EN is low, 0.4 us after the disable edge | at most 0.1 | 0.00022599 | V | fast | 0.00016987 | 0.00022599 | met on the schematic |
+| Highest PG while EN is low, 0.4 us after the disable edge | at most 0.1 | 0.00024737 | V | fast | 0.00016996 | 0.00024737 | met on the schematic |
 | Phase margin of the control supply's loop at 0, 12 and 37 uA | at least 45 | 59.651 | deg | fast | 59.651 | 65.103 | met on the schematic |
 | Largest threshold change for one trim step (architecture: at most 2 mV, binding at fast) | at most 2 | 2.4 | mV | fast | 0.9 | 2.4 | missed |
-| Smallest threshold change for one trim step; negative would be a non-monotonic trim | at least 0 | 0.29063 | mV | slow | 0.29063 | 1.65 | met |
-| Threshold shift from code 32 to code 0 (architecture: at least 20 mV, binding at slow) | at least 20 | 22.5 | mV | slow | 22.5 | 58.5 | met |
+| Smallest threshold change for one trim step; negative would be a non-monotonic trim | at least 0 | 0.29063 | mV | slow | 0.29063 | 0.9 | met |
+| Threshold shift from code 32 to code 0 (architecture: at least 20 mV, binding at slow) | at least 20 | 22.5 | mV | slow | 22.5 | 57 | met |
 | Threshold shift from code 32 to code 63 (architecture: at least 20 mV the other way) | at most -20 | -21 | mV | slow | -55.5 | -21 | met |
-| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 3.4623 | ns | slow | 1.6956 | 3.4623 | missed |
+| CLK rising edge to DEC at 1 mV overdrive (architecture: within 3 ns at slow) | at most 3 | 3.4651 | ns | slow | 1.6924 | 3.4651 | missed |
+| Longest time an ls_up output disagrees with its input, 3 ns after the input's edge, through start-up, disable and restart at zero load | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| From enable to the output first in band after READY, at zero load, both enables | at most 2 | 1.0416 | us | slow | 0.78888 | 1.0416 | met on the schematic |
+| Lowest output once it has reached 0.88 V, at zero load, both enables | at least 0.88 | 0.88 | V | tt | 0.88 | 0.88 | met on the schematic |
+| Highest output once it has reached 0.88 V, at zero load, both enables | at most 0.95 | 0.99052 | V | tt | 0.96272 | 0.99052 | missed on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device through the zero-load start, disable and restart | at most 1.3 | 1.3385 | V | slow | 1.2554 | 1.3385 | missed on the schematic |
 <!-- end of results -->
 
 The ripple row takes 1 us of `regulate`, 0.5 us after READY, which holds about eight of
-the loop's bursts. Over 4 us from an enable edge (`regulate_long`, `signoff sim` at
-commit 16bf1a2, schematic, comparator extracted) the loop settles into a wider pattern at
-2.3 V and -40 C: 52.5 mV at ss and 62.0 mV at ff, so the specification's ripple row is
-not met at every crossing of its ranges (pending `ripple_long`, note ripple-limit-cycle).
+the loop's bursts. Over 4 us from an enable edge (`regulate_long`, `signoff sim`,
+schematic, comparator extracted, circuit of commit 57d592a) the ripple is 32.1 / 38.5 /
+26.6 mV at tt / slow / fast, and 36.2 and 34.5 mV at ss and ff with 2.3 V and -40 C
+(note ripple-limit-cycle, Where it stands).
 
 Rows with a figure missing at some corner or sample show no worst value in the table
 above. In the same run the benches printed (post and run logs):
@@ -111,14 +111,13 @@ above. In the same run the benches printed (post and run logs):
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | `idle.iin_ua` (uA) | no figure (1) | | | 40 |
-| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 2.71, 1 of 12 over 2 mV (2) | 1.21 | 3.71, 6 of 12 over 2 mV | 2 |
-| `startup_zero_load.t_reach_us` (us) | 0.849 | 1.021 | 0.792 | 2 |
-| `startup_zero_load.vout_band_max_v` (V) | 0.953 | 0.948 | 0.956 | 0.95 |
+| `comp_cal.offset_after_abs_mv`, worst sample (mV) | 2.71, 2 of 12 over 2 mV (2) | 1.21 | 3.71, 6 of 12 over 2 mV | 2 |
+| `startup_zero_load.t_reach_us` (us) | 0.873 | 1.042 | 0.789 | 2 |
+| `startup_zero_load.vout_band_max_v` (V) | 0.991 | 0.963 | 0.963 | 0.95 |
 
 (1) At zero load the output sits above the set point and no fire falls in the window
-(design review R5). (2) Sample 11, whose search ended at code 31; with the logic as
-transistors it had ended at code 32 with 1.71 mV (note ci-over-time). The model bench
-gave no figure: its cell list lacks the start-up shunt (`signoff/pending`).
+(design review R5). (2) Samples 10 and 11, 2.21 and 2.71 mV. The model bench gave no
+figure: its cell list lacks the start-up shunt (`signoff/pending`).
 
 ## Getting started
 
@@ -164,7 +163,7 @@ at commit 8226232, and their records are in doc/records/, failures included. Fiv
 loss-breakdown`; its record comes from a copy of that deck run by hand with a tighter
 charge tolerance, as it says (note timestep-collapse-outside-ci).
 `make ripple-long` and `make idle-check` have not been run; the figures of `regulate_long`
-above come from single `signoff sim` runs. What the records leave open is in
+above come from single `signoff sim` runs of the same bench and corners. What the records leave open is in
 `signoff/pending`.
 
 ## Repository
@@ -186,30 +185,30 @@ above come from single `signoff sim` runs. What the records leave open is in
 ## Simulation cost
 
 Every converter deck prints ngspice's `Total analysis time` (`rusage time`), which counts
-elapsed seconds, and `.ci/run` lists it for each run. Figures from the CI run of commit
-15b858a (`.ci/run` on a clean clone, 8 cores, eight runs side by side, one ngspice thread
-a run, KLU), with the comparator extracted, the logic's cells extracted from the kit's
-layout in the converter benches, and the logic's gate netlist in Icarus in `comp_cal`:
+elapsed seconds, and `.ci/run` lists it for each run. Every converter bench runs with
+Gear, KLU, a 0.2 ns step cap and chgtol 1e-15, which costs about 1.56 times the default
+charge tolerance in `regulate` at tt (note timestep-collapse-outside-ci). Figures from
+the CI run of commit 690e3f0 (`.ci/run` on a clean clone, 8 cores, one ngspice thread a
+run, comparator extracted, the logic's cells extracted from the kit's layout in the
+converter benches and its gate netlist in Icarus in `comp_cal`). That run shared the
+cores with three to five runs outside CI (14 to 16 runs on 8 cores), so its times are
+longer than on a quiet machine:
 
-| bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
-|---|---|---|---|
-| `regulate` | 2.1 us | 1521 / 1541 / 1409 | 11.2 to 12.2 |
-| `loadstep` | 2.3 us | 1307 / 1283 / 1256 | 9.1 to 9.5 |
-| `startup` | 3.4 us | 1947 / 1894 / 2120 | 9.3 to 10.4 |
-| `startup_zero_load` | 4.1 us | 2114 / 2054 / 1976 | 8.0 to 8.6 |
-| `idle` | 2.6 us | 1323 at tt | 8.5 |
-| `comp_cal` | 0.76 us | 197 / 192 / 188 wall seconds a sample, mean of 12 | 4.1 to 4.3 |
+| bench | simulated | analysis seconds at tt / slow / fast |
+|---|---|---|
+| `regulate` | 2.1 us | 3433 / 3746 / 3342 |
+| `loadstep` | 2.3 us | 3023 / 3179 / 2818 |
+| `startup` | 3.4 us | 4270 / 4181 / 4111 |
+| `startup_zero_load` | 4.1 us | 4228 / 4129 / 3966 |
+| `idle` | 2.6 us | 3260 at tt |
+| `comp_cal` | 0.76 us | 437 wall seconds a sample, mean of 36 |
 
-`comp_cal` prints no analysis time, so its figures are each run folder's wall time. This
-machine now runs each converter deck 1.7 to 1.8 times as long as in the CI run of commit
-7caec96, whose same decks took 830 to 1220 s (note ci-over-time). The converter's
-configuration started `startup_zero_load` 47 minutes into its run, after `comp_cal`'s 36
-samples, the model bench and the logic's commands; the comparator's configuration
-(`comp_offset`, 36 extracted runs) starts then, at the lowest priority. The whole CI run
-took 90 minutes (5411 s), against the plan's 60 and the 120 that a landing has;
-`ci_time` in `signoff/pending` stays open until it is within 60. The CI run of commit
-812fd5d took 110 minutes (6613 s) with two to seven runs outside CI on the same cores, and
-gave the same figures. With chgtol = 1e-15, which removes the time-step stops tried, each
-converter deck takes 1.6 to 1.7 times as long (note timestep-collapse-outside-ci). What
-was cut before, and what is left, is in doc/notes/ci-solver-and-step.md and
-doc/notes/ci-over-time.md.
+`startup_zero_load` is in a configuration of its own (signoff/zero_load.toml), which CI
+starts beside the converter's, since no locked row names it and signoff had started its
+three runs last, 47 minutes into the converter's run (CI run of commit 15b858a). The
+comparator's configuration starts when the first of the two ends. The whole run took 122
+minutes (7305 s). CI's runs had about 11 of every 14 shares of the cores, so a quiet
+machine would take roughly 95 to 100 minutes; that estimate is not a measurement. It is
+against the plan's 60 and the 120 that a landing has, and `ci_time` in `signoff/pending`
+stays open. What was cut before, and what is left, is in doc/notes/ci-solver-and-step.md
+and doc/notes/ci-over-time.md.

@@ -61,7 +61,7 @@ supply ramp, the supply-good latch is set before VCTL is up and the start fails.
 
 The figures are in the results table of the README, which is written from the last
 `signoff run` and names it. The curves below come from the `regulate` bench at tt in
-the CI run of commit 14003e2 (`.ci/run` on a clean clone), with the comparator extracted
+the CI run of commit 690e3f0 (`.ci/run` on a clean clone), with the comparator extracted
 from its layout and the logic's cells extracted from the kit's layout. The mean, the
 ripple and the efficiency are taken from 1.01 to 2.01 us, 0.5 us after READY. That
 window holds about eight of the loop's bursts; the ripple over 4 us is under
@@ -81,33 +81,26 @@ about the pair's axis, and the hold capacitors on both sides. It measures 15669 
 
 ## Limitations
 
-The figures below are from the CI runs of commits 14003e2, 7caec96 and 15b858a (`.ci/run`
-on a clean clone, the same figures but for `comp_cal`'s, which are from 15b858a), with
-the comparator extracted from its layout, the logic's cells extracted from the kit's
-layout (in `comp_cal` its gate netlist in Icarus) and the other blocks simulated from
-their SPICE netlists.
+The figures below are from the CI run of commit 690e3f0 (`.ci/run` on a clean clone),
+unless an item names another run, with the comparator extracted from its layout, the
+logic's cells extracted from the kit's layout (in `comp_cal` its gate netlist in Icarus)
+and the other blocks simulated from their SPICE netlists.
 
 - The zero-load input current is far above 40 uA. The drawn comparator draws 36 to 43 uA
-  from VCTL at 80 MHz (`comp_trim`: 38.95 / 36.46 / 43.35 uA at tt / slow / fast), and
-  the control supply and the limiter 16.9 and 16.6 uA at tt (`vctl_load`, `limiter_tran`).
+  from VCTL at 80 MHz (`comp_trim`: 38.91 / 36.48 / 43.32 uA at tt / slow / fast), and
+  the control supply and the limiter 16.8 and 16.1 uA at tt (`vctl_load`, `limiter_tran`).
   `idle` printed no figure: no fire fell in its window.
 - The comparator's offset after calibration (`comp_cal`) is within 2 mV in every sample
-  at slow and in 11 of 12 at tt (2.71 mV in the twelfth), but exceeds it in 6 of 12
-  samples at fast (largest 3.71 mV): the largest trim step is 2.4 mV at fast, and the
+  at slow and in 10 of 12 at tt (2.21 and 2.71 mV in the others), but exceeds it in 6 of
+  12 samples at fast (largest 3.71 mV): the largest trim step is 2.4 mV at fast, and the
   evaluation kick on the divider tap is not seen by the calibration.
-- At zero load the output reaches 0.956 V at fast (0.953 V at tt), above the 0.95 V band:
-  the last fire after READY leaves it one packet above the set point.
-- The regulation loop can settle into a limit cycle of bursts that begin with a
-  phase-1 toggle, whose packet reaches VOUT only as the limiter refills VTOP. Over 4 us
-  of `regulate_long` from an enable edge at 1 mA the ripple is 52.5 mV at ss and
-  62.0 mV at ff, both at 2.3 V and -40 C, above 50 mV (`signoff sim` at commit 16bf1a2;
-  note ripple-limit-cycle). The pattern is not confined to 2.3 V and -40 C. It reaches
-  about 50 mV at tt as well (49 to 54 mV in reported runs from an enable edge with a
-  1 mA sink). The tt run of `regulate_long` at commit 16bf1a2 stopped at 2.50 us, after
-  44 mV in its first 250 ns window. The 1 us window of `regulate` does not show it.
-  With the reservoir on VSS (attempt 6 of that note, commit 26e96b8, not shipped) the
-  same bench gave 34.5 mV at ff, 2.3 V, -40 C and 32.1 mV at tt (`signoff sim`,
-  schematic, comparator extracted, with chgtol 1e-15, which CI does not use).
+- At zero load the output reaches 0.991 V at tt (0.963 V at fast), above the 0.95 V band:
+  the last fires after READY leave it packets above the set point.
+- Over 4 us of regulation from an enable edge at 1 mA (`regulate_long`, `signoff sim`,
+  schematic, comparator extracted) the ripple is 26.6 to 38.5 mV at tt, slow, fast and
+  at ss and ff with 2.3 V and -40 C (note ripple-limit-cycle, Where it stands). The
+  reservoir on VSS that holds it there costs efficiency at fast (59.93 %, below 60 %)
+  and leaves the output at zero load up to 0.991 V after READY.
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
 - The limiter's release peak (1.20 to 1.26 V) and its sag on a train of packets exceed
   their budgets, and it draws 16 to 17 uA at zero demand. On its own, with VOUT held near
@@ -115,14 +108,16 @@ their SPICE netlists.
   1 mA sink at fast (`limiter_start`; note limiter-start-into-load). In the converter the
   units' precharge lifts VOUT.
 - At slow the logic's two-high stacks are kicked past the thin-oxide rating before
-  READY: 1.40 V at the clock gate's stack in `regulate` and `loadstep`, 1.33 V in an
-  XNOR cell in `startup`.
+  READY: 1.52 V in a NOR2 cell in `regulate` and `loadstep`, 1.34 V in `startup`. With
+  the former solver options the same benches gave 1.40 and 1.33 V.
 - Outside the locked corners (records of 2026-12-24, commit 8226232, doc/records/): at
   ss and 105 C the output averages 0.849 V with 677 ohm (1.3 mA at 0.88 V), below
   0.88 V; at ss, -40 C and 2.3 V the efficiency is 54.5 %; a start from scrambled
   flip-flop states put 1.6 V on a flying inverter before PG.
-- The simulations of the whole converter stop with "Timestep too small" in about one run
-  in three outside CI (note timestep-collapse-outside-ci); the figures here come from
+- The records of doc/records/ were made with the former solver options, under which
+  about one whole-converter run in three stopped with "Timestep too small". Every
+  converter bench now runs with chgtol 1e-15, which passed every stop tried again but is
+  not proof against all (note timestep-collapse-outside-ci); the figures here come from
   runs that reached their end.
 - The trim is set once at enable. A part that warms by 145 C after enable loses part of
   its offset correction.

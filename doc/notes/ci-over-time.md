@@ -85,3 +85,21 @@ step of the converter's configuration 4918 s, with every `comp_cal` figure the s
 those runs of `signoff sim` and every other row of the README's results table the same as
 in the CI run of commit 7caec96. `startup_zero_load` started 47 minutes in and ended the run. That is within the
 120 minutes of a landing but not within the plan's 60 (pending `ci_time`).
+
+## Fourth time: chgtol 1e-15 in every converter bench
+
+The time-step stops need chgtol = 1e-15 in every converter bench (note
+timestep-collapse-outside-ci), which costs about 1.56 times the default in `regulate` at
+tt. With the runs in their former order CI would have come to about 130 to 140 minutes.
+
+Cause: no locked row names `startup_zero_load`, so signoff started its three 4.1 us runs
+after `comp_cal`, 47 minutes into the converter's run, and they ended CI with the other
+cores idle.
+
+Fix: the bench and the project's rows on it moved to signoff/zero_load.toml, which
+`.ci/run` starts beside the converter's configuration; the comparator's configuration
+starts when the first of the two ends. In the CI run of commit 690e3f0 the zero-load
+configuration took 4244 s of sign-off and the converter's 6953 s; the whole run took
+7305 s with three to five runs outside CI on the same 8 cores. The converter's
+configuration is now the longest path: its ten converter decks, `comp_cal`'s 36 samples,
+the block benches and the planted fault run in that order. `ci_time` stays pending.

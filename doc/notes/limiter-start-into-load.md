@@ -35,8 +35,8 @@ The start at fast was not changed in the third revision. `signoff sim signoff/wh
 
 ## With the reservoir on VSS
 
-Commit 57d592a moved the reservoir from VOUT to VSS (note ripple-limit-cycle, attempt 6).
-In this bench the output then gets charge only through the clamp, since there are no
+Commit 57d592a moved the reservoir from VOUT to VSS (note ripple-limit-cycle, attempt
+6). In this bench the output then gets charge only through the clamp, since there are no
 switched-capacitor units to lift it, and VOUT stays within a few millivolts of 0 V under
 either load. `signoff sim signoff/whetcap.toml limiter_start` at that commit, schematic:
 
@@ -52,9 +52,17 @@ the sense that the row means: VTOP rose to 0.81 V by 1.0 us and then crept to 0.
 3 us with almost no current from VIN, while VOUT sat at 1 to 60 mV. The "settled" value
 of the bench is the mean of 2.5 to 3 us, not VLIM. The string's tap XS rested at 70 to
 100 mV, under the shifted node VS (150 mV), so the error amplifier saw the full error,
-yet the pass stayed nearly off. Why it does, with the reservoir on VSS and not with it on
-VOUT, is not found yet. In the whole converter the units' precharge lifts VOUT, and the
-converter benches start into their 1 mA sink (the CI run of commit 57d592a gives their
-start-up figures). The architecture asks for a limiter that starts from VTOP = VOUT = 0
-into either load by itself, so the row stays pending with these figures, and the limiter
-needs its start from a held-down VOUT mended.
+yet the pass stayed nearly off. Its inner nodes show why:
+the pass stays off (G at 2.2 V) while PRE is high, until 0.6 us, and VTOP rests at 0.20
+V. When PRE falls, about 0.7 us, the clamp's gate CG reaches 1.0 V for a moment: VTOP
+falls to 0.10 V into VOUT, and the clamp's lift on the integrator (XM2J, about 20 uA
+into OZ) winds OZ up to 1.9 V. After that the amplifier's 1 uA tail pulls OZ down by
+only about 0.3 V a microsecond (1.84 V at 1.0 us, 1.25 V at 2.9 us), so O stays near 1.0
+V, G near 1.65 V and the pass nearly off. With the reservoir on VOUT the circuit started
+in 0.40 us at tt; its inner nodes were not written, so whether the same pulse came there
+is not known. A mend would keep the clamp and its lift off until the string's nodes are
+valid after PRE falls; it is not made yet. In the whole converter the units' precharge
+lifts VOUT, and the converter benches start into their 1 mA sink (the CI run of commit
+690e3f0 gives their start-up figures). The architecture asks for a limiter that starts
+from VTOP = VOUT = 0 into either load by itself, so the row stays pending with these
+figures, and the limiter needs its start from a held-down VOUT mended.

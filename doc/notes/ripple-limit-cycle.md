@@ -38,7 +38,7 @@ where most bursts begin with a phase-2 toggle, the windows hold 29 to 36 mV.
 
 ## Attempts
 
-None is in the shipped circuit.
+Attempt 6 is in the circuit from commit 57d592a on; the others are not.
 
 1. After a skip, the first fire took the phase-2 toggle of its pair first, and the
    passed-over phase-1 toggle followed on the next fire (commit fd78f40, records run by
@@ -91,7 +91,8 @@ None is in the shipped circuit.
    the plan asks for, which empties VTOP without dumping the reservoir's charge into
    VOUT, was not built.
 
-6. Attempt 5 with every square on VSS (commit 26e96b8, backed out in commit 812fd5d).
+6. Attempt 5 with every square on VSS (commit 26e96b8, backed out in commit 812fd5d, and
+   applied again in commit 57d592a).
    The tie that joined VTOP to VOUT while EN is low is replaced by a disable path. A 200
    um PMOS (XMDD) pulls VTOP into VSS while EN is low, with its gate on a matched PMOS
    diode (XMDR) that stands on VOUT with about 4 uA through rppd to VSS. The pull is
@@ -136,7 +137,34 @@ None is in the shipped circuit.
 
 ## Where it stands
 
-The circuit of commit 26e96b8 meets the row at fast_cold_high and tt in the runs that
-reached their end, but it cannot be shown at every corner with CI's options, under which
-its runs stop (finding 10). With chgtol = 1e-15 they run, but that setting would take CI to 130 to 140 minutes
-(note timestep-collapse-outside-ci), so both were backed out together.
+Commit 57d592a applies attempt 6 again, with chgtol = 1e-15 in every converter bench, CI's
+included (note timestep-collapse-outside-ci). `signoff sim` of `regulate_long` (schematic,
+comparator extracted, the converter configuration's options), every run to its end:
+
+| corner | ripple over 4 us | mean | efficiency | stress | circuit |
+|---|---|---|---|---|---|
+| tt | 32.1 mV | 0.8973 V | 68.1 % | 1.231 V | commit 26e96b8 |
+| slow | 38.5 mV | 0.8952 V | 71.0 % | 1.348 V | commit 57d592a |
+| fast | 26.6 mV | 0.8983 V | 63.6 % | 1.265 V | commit 57d592a |
+| ss, 2.3 V, -40 C | 36.2 mV | 0.8959 V | 65.5 % | 1.332 V | commit 57d592a |
+| ff, 2.3 V, -40 C | 34.5 mV | 0.8997 V | 65.0 % | 1.272 V | commit 26e96b8 |
+
+The two commits hold the same circuit. Commit 690e3f0 adds a weak tie from VTOP to VOUT
+while EN is low (note limiter-disable-dc-path); it is off while EN is high, so in these
+runs it changes only the state before the enable edge, and they were not run again. The
+slow and ss runs took 8919 and 8895 s of analysis beside CI's runs. The stress column is
+the bench's own largest figure over the whole run, start-up included; the 1.3 V rows are
+judged by the CI benches.
+
+So the row holds at every corner run. What the mend costs elsewhere, in the CI run of
+commit 690e3f0 against that of commit 812fd5d:
+
+- efficiency at fast 59.93 % against 61.03 %, below the 60 % row;
+- the highest output after READY at zero load 0.963 to 0.991 V against 0.948 to
+  0.956 V (band 0.95 V): with the reservoir on VSS the last packets after READY reach
+  VOUT at once;
+- the limiter's own start into a held-down VOUT (note limiter-start-into-load), its sag
+  on the 0 to 3 mA step at fast and its train sag at slow.
+
+These stand as pending rows, and the issue stays open until they are back where they
+were.

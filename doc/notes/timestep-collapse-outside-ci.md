@@ -155,3 +155,9 @@ beside the converter's: inside the converter's configuration signoff started its
 4.1 us runs last, and they ended CI (README, Simulation cost). chgtol = 1e-15 is not
 proof against every stop: in note ripple-limit-cycle two runs with it stopped, one of
 them `regulate_long` at slow on the shipped circuit of that time.
+
+With chgtol = 1e-15, every whole-converter run of 2026-12-26 reached its end: the 13
+converter decks of the CI run of commit 690e3f0 and `regulate_long` at slow, fast and
+ss, 2.3 V, -40 C (note ripple-limit-cycle). One run found no operating point at all,
+which chgtol does not touch: `startup_zero_load` at slow before the weak tie of note
+limiter-disable-dc-path.

@@ -21,3 +21,25 @@ the set point. Either the release level must sit closer to the set point so that
 fire ends it, or VOUT needs a small load of its own (a few uA, which also takes the
 leakage at fast) while READY is high; both are weighed against `iq_zero_load`, which is
 already far over 40 uA.
+
+## With the reservoir on VSS
+
+In the CI run of commit 690e3f0, with the reservoir on VSS (note ripple-limit-cycle,
+attempt 6), the highest output after it reached 0.88 V was 0.991 V at tt and 0.963 V at
+slow and fast, so this miss grew. Read from that run's waveforms at tt (no new
+simulation):
+
+- After the first READY (0.747 us) VOUT sits at 0.961 V at 1.0 us and creeps to 0.973 V
+  by the disable at 1.71 us with VTOP - VOUT at 1.14 to 1.15 V, the clamp's threshold.
+  At zero demand the pass's least current has no way out of VTOP but the clamp, which
+  sinks it into VOUT.
+- At the disable edge VOUT rises to 1.005 V within 50 ns (1.758 us) and then falls to
+  0.79 to 0.81 V while EN is low.
+- After the restart READY comes at 3.56 us, and VOUT rises to 0.984 V at 4.0 us and
+  0.991 V at the run's end, with VTOP - VOUT again near the clamp's threshold.
+
+So the excess is the clamp feeding VOUT at zero demand, not a single packet, and it
+grows with time. A fix needs the pass to shut at zero demand, or the clamp to return
+VTOP's excess somewhere other than VOUT; neither is made yet. The row's figure, 0.991 V, leaves out the
+1.005 V at the disable edge, which falls while EN is low; that rise comes with the
+disable sequence and its cause is not yet separated.

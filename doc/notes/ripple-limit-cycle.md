@@ -168,3 +168,22 @@ commit 690e3f0 against that of commit 812fd5d:
 
 These stand as pending rows, and the issue stays open until they are back where they
 were.
+
+The efficiency at fast, from copies of CI's `regulate` deck at fast (commit 690e3f0, and
+commit 812fd5d with chgtol 1e-15), with 0 V sources in series with the pass and the clamp,
+over the bench's window (1.01 to 2.01 us), run by hand:
+
+| circuit | efficiency | input current | pass current | clamp current | VTOP - VOUT, mean (min to max) |
+|---|---|---|---|---|---|
+| reservoir on VOUT (812fd5d) | 62.42 % | 617 uA | 500 uA | 0 | 1.108 V (1.079 to 1.154 V) |
+| reservoir on VSS (690e3f0) | 59.93 % | 645 uA | 521 uA | 0 | 1.062 V (1.048 to 1.091 V) |
+| the same, clamp threshold 60 mV above VLIM (XR40 231 um) | 60.17 % | 642 uA | 515 uA | 0 | 1.062 V (1.048 to 1.091 V) |
+
+The clamp carries nothing at 1 mA, so the loss is not the clamp feeding VOUT. The pass
+carries 21 uA more into VTOP and the rest of the converter draws 7 uA more from VIN. VTOP - VOUT
+sits 46 mV lower, since VLIM went from 1.12 to 1.10 V for the stress at the end of the
+start-up ramp and VTOP no longer rides on VOUT. That leaves each phase-1 packet about a
+fifth smaller (VTOP - 2 VOUT of 0.17 V against 0.22 V), so the units toggle more often for
+the same current, and each toggle's fixed charges cost more in all. The clamp threshold
+60 mV above VLIM met the row by 0.17 %. Its effect on the release peak and the stress rows
+was not run, and it is not in the circuit.

@@ -180,10 +180,10 @@ over the bench's window (1.01 to 2.01 us), run by hand:
 | the same, clamp threshold 60 mV above VLIM (XR40 231 um) | 60.17 % | 642 uA | 515 uA | 0 | 1.062 V (1.048 to 1.091 V) |
 
 The clamp carries nothing at 1 mA, so the loss is not the clamp feeding VOUT. The pass
-carries 21 uA more into VTOP and the rest of the converter draws 7 uA more from VIN. VTOP - VOUT
-sits 46 mV lower, since VLIM went from 1.12 to 1.10 V for the stress at the end of the
-start-up ramp and VTOP no longer rides on VOUT. That leaves each phase-1 packet about a
-fifth smaller (VTOP - 2 VOUT of 0.17 V against 0.22 V), so the units toggle more often for
-the same current, and each toggle's fixed charges cost more in all. The clamp threshold
-60 mV above VLIM met the row by 0.17 %. Its effect on the release peak and the stress rows
-was not run, and it is not in the circuit.
+carries 21 uA more into VTOP and the rest of the converter draws 7 uA more from VIN.
+VTOP - VOUT sits 46 mV lower, since VLIM went from 1.12 to 1.10 V for the stress at the
+end of the start-up ramp and VTOP no longer rides on VOUT. That leaves each phase-1
+packet about a fifth smaller (VTOP - 2 VOUT of 0.17 V against 0.22 V), so the units
+toggle more often for the same current, and each toggle's fixed charges cost more in
+all. The clamp threshold 60 mV above VLIM met the row by 0.17 %. Its effect on the
+release peak and the stress rows was not run, and it is not in the circuit.

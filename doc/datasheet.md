@@ -95,7 +95,8 @@ and the other blocks simulated from their SPICE netlists.
   12 samples at fast (largest 3.71 mV): the largest trim step is 2.4 mV at fast, and the
   evaluation kick on the divider tap is not seen by the calibration.
 - At zero load the output reaches 0.991 V at tt (0.963 V at fast), above the 0.95 V band:
-  the last fires after READY leave it packets above the set point.
+  after READY it creeps up with no fires while VTOP - VOUT sits at the clamp's threshold
+  (note zero-load-band-high).
 - Over 4 us of regulation from an enable edge at 1 mA (`regulate_long`, `signoff sim`,
   schematic, comparator extracted) the ripple is 26.6 to 38.5 mV at tt, slow, fast and
   at ss and ff with 2.3 V and -40 C (note ripple-limit-cycle, Where it stands). The

@@ -161,8 +161,8 @@ commit 690e3f0 against that of commit 812fd5d:
 
 - efficiency at fast 59.93 % against 61.03 %, below the 60 % row;
 - the highest output after READY at zero load 0.963 to 0.991 V against 0.948 to
-  0.956 V (band 0.95 V): with the reservoir on VSS the last packets after READY reach
-  VOUT at once;
+  0.956 V (band 0.95 V): after READY VOUT creeps up with no fires while VTOP - VOUT
+  sits at the clamp's threshold (note zero-load-band-high);
 - the limiter's own start into a held-down VOUT (note limiter-start-into-load), its sag
   on the 0 to 3 mA step at fast and its train sag at slow.
 

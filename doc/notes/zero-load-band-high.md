@@ -32,14 +32,15 @@ simulation):
 - After the first READY (0.747 us) VOUT sits at 0.961 V at 1.0 us and creeps to 0.973 V
   by the disable at 1.71 us with VTOP - VOUT at 1.14 to 1.15 V, the clamp's threshold.
   At zero demand the pass's least current has no way out of VTOP but the clamp, which
-  sinks it into VOUT.
+  would sink it into VOUT; the run did not save the clamp's current, so this is read
+  from the voltages only.
 - At the disable edge VOUT rises to 1.005 V within 50 ns (1.758 us) and then falls to
   0.79 to 0.81 V while EN is low.
 - After the restart READY comes at 3.56 us, and VOUT rises to 0.984 V at 4.0 us and
   0.991 V at the run's end, with VTOP - VOUT again near the clamp's threshold.
 
-So the excess is the clamp feeding VOUT at zero demand, not a single packet, and it
-grows with time. A fix needs the pass to shut at zero demand, or the clamp to return
+So the excess grows with time after READY rather than coming as a single packet, which
+fits the clamp feeding VOUT at zero demand. A fix needs the pass to shut at zero demand, or the clamp to return
 VTOP's excess somewhere other than VOUT; neither is made yet. The row's figure, 0.991 V, leaves out the
 1.005 V at the disable edge, which falls while EN is low; that rise comes with the
 disable sequence and its cause is not yet separated.

@@ -278,7 +278,7 @@ drivers and an ideal limiter.
        VOUT; floating BOT plates went to -0.45 V and the BOT-VOUT PMOS saw 1.6 V.
      - high
      - The logic's reset state is phase 2 for every unit (``noc`` with ON low), so both
-       plates stay held while VTOP is tied to VOUT, and the capacitors discharge with
+       plates stay held while VTOP is pulled down to VOUT, and the capacitors discharge with
        VOUT.
      - ``stress_startup`` (disable at 3 us)
      - yes

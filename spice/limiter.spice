@@ -221,7 +221,7 @@ XMPW PFD PRE VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMC VTOP CG VOUT VOUT sg13_hv_nmos w=100u l=0.45u ng=10
 
 * disable path, VTOP emptied to VSS while EN is low
-* The reservoir sits on VSS, so a tie to VOUT would dump its 0.34 nC into the
+* The reservoir sits on VSS, so a strong tie to VOUT would dump its 0.34 nC into the
 * output. XMDD pulls VTOP down until its gate drive matches the replica XMDR,
 * which stands on VOUT with a few uA, so the pull fades as VTOP reaches VOUT.
 XMDR VG VG VOUT VOUT sg13_hv_pmos w=200u l=0.45u ng=20

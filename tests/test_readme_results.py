@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import readme_results  # noqa: E402
 
@@ -28,18 +30,12 @@ def test_two_tables_give_one_header_and_every_row_in_order(tmp_path):
     assert text.startswith("# x\n\nbefore") and text.endswith("after\n")
 
 
-def test_a_missing_table_fails_and_leaves_the_readme(tmp_path):
+@pytest.mark.parametrize("second", [None, "| Row | Limit |\n| A | 1 |\n"], ids=["missing", "garbled"])
+def test_a_missing_or_garbled_table_fails_and_leaves_the_readme(tmp_path, second):
     first = write(tmp_path, "a.md", HEAD + "| A | at most 1 | 2 | V | tt | 1 | 2 | missed |\n")
+    other = str(tmp_path / "none.md") if second is None else write(tmp_path, "b.md", second)
     readme = write(tmp_path, "README.md", README)
-    assert readme_results.main([first, str(tmp_path / "none.md"), "--run", "r", "--readme", readme]) == 1
-    assert Path(readme).read_text() == README
-
-
-def test_a_garbled_table_fails(tmp_path):
-    first = write(tmp_path, "a.md", HEAD + "| A | at most 1 | 2 | V | tt | 1 | 2 | missed |\n")
-    garbled = write(tmp_path, "b.md", "| Row | Limit |\n| A | 1 |\n")
-    readme = write(tmp_path, "README.md", README)
-    assert readme_results.main([first, garbled, "--run", "r", "--readme", readme]) == 1
+    assert readme_results.main([first, other, "--run", "r", "--readme", readme]) == 1
     assert Path(readme).read_text() == README
 
 

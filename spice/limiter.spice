@@ -225,10 +225,13 @@ XMC VTOP CG VOUT VOUT sg13_hv_nmos w=100u l=0.45u ng=10
 * output. XMDD pulls VTOP down until its gate drive matches the replica XMDR,
 * which stands on VOUT with a few uA, so the pull fades as VTOP reaches VOUT.
 XMDR VG VG VOUT VOUT sg13_hv_pmos w=200u l=0.45u ng=20
+* 400 um of rppd sets the replica's few uA from VOUT less its diode drop
 XRDR VG VGS VSS rppd w=0.5u l=400u
+* on only while EN is low, so the replica draws nothing while enabled
 XMDRS VGS QB VSS VSS sg13_hv_nmos w=1u l=0.5u
 * matched to the replica; about 1 mA at the first instant
 XMDD DD VG VTOP VTOP sg13_hv_pmos w=200u l=0.45u ng=20
+* 40 um so that it drops little at the pull's 1 mA; on only while EN is low
 XMDDS DD QB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 * weak tie, W/L 0.03: holds VTOP at VOUT once the pull has faded, so that VTOP has a
 * DC path while EN is low (without it the operating point of startup_zero_load at

@@ -194,14 +194,19 @@ converter benches and its gate netlist in Icarus in `comp_cal`). That run shared
 cores with three to five runs outside CI (14 to 16 runs on 8 cores), so its times are
 longer than on a quiet machine:
 
-| bench | simulated | analysis seconds at tt / slow / fast |
-|---|---|---|
-| `regulate` | 2.1 us | 3433 / 3746 / 3342 |
-| `loadstep` | 2.3 us | 3023 / 3179 / 2818 |
-| `startup` | 3.4 us | 4270 / 4181 / 4111 |
-| `startup_zero_load` | 4.1 us | 4228 / 4129 / 3966 |
-| `idle` | 2.6 us | 3260 at tt |
-| `comp_cal` | 0.76 us | 437 wall seconds a sample, mean of 36 |
+| bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
+|---|---|---|---|
+| `regulate` | 2.1 us | 3433 / 3746 / 3342 | 26.5 to 29.7 |
+| `loadstep` | 2.3 us | 3023 / 3179 / 2818 | 20.4 to 23.0 |
+| `startup` | 3.4 us | 4270 / 4181 / 4111 | 20.2 to 20.9 |
+| `startup_zero_load` | 4.1 us | 4228 / 4129 / 3966 | 16.1 to 17.2 |
+| `idle` | 2.6 us | 3260 at tt | 20.9 |
+| `comp_cal` | 0.76 us | 437 wall seconds a sample, mean of 36 | 9.6 |
+
+The minutes are elapsed analysis minutes under that load, not CPU-minutes; ngspice's
+rusage line gives no CPU time, and the CPU time of each run was not logged. In the CI run
+of commit 15b858a, on a machine without outside runs and with the former solver options,
+the same decks took 8.0 to 12.2 minutes a simulated microsecond.
 
 `startup_zero_load` is in a configuration of its own (signoff/zero_load.toml), which CI
 starts beside the converter's, since no locked row names it and signoff had started its

@@ -111,7 +111,8 @@ and the other blocks simulated from their SPICE netlists.
 - At slow the logic's two-high stacks are kicked past the thin-oxide rating before
   READY: 1.52 V in a NOR2 cell in `regulate` and `loadstep`, 1.34 V in `startup`. With
   the former solver options the same benches gave 1.40 and 1.33 V; the tighter time step
-  resolves the kick (the circuit before the reservoir moved gives 1.515 V with it).
+  resolves the kick (a copy of the `regulate` deck at slow of commit 812fd5d, before the
+  reservoir moved, comparator extracted, gives 1.515 V with chgtol 1e-15, run by hand).
 - Outside the locked corners (records of 2026-12-24, commit 8226232, doc/records/): at
   ss and 105 C the output averages 0.849 V with 677 ohm (1.3 mA at 0.88 V), below
   0.88 V; at ss, -40 C and 2.3 V the efficiency is 54.5 %; a start from scrambled

@@ -22,7 +22,7 @@ Limitations).
 | VSS | supply | 0 V | ground |
 | VOUT | output | 0.9 V | regulated output, 500 pF on chip |
 | CLK | input | 1.08 to 1.26 V | 80 MHz clock |
-| EN | input | 1.08 to 1.26 V | enable; low pulls VTOP down to VOUT and holds the logic in reset. Hold it low until VIN is within 2.1 to 2.3 V |
+| EN | input | 1.08 to 1.26 V | enable; low pulls VTOP down to VOUT and holds the logic in reset. Hold EN low until VIN has been within 2.1 to 2.3 V for at least 0.5 us |
 | VREF | input | 0.600 V | reference, 1 pF on chip |
 | MODE13 | input | 1.08 to 1.26 V | 1/3 mode select; not built, keep it low |
 | READY | output | VCTL | high once calibration is done and regulation runs |
@@ -52,10 +52,14 @@ down to VOUT, taking the reservoir's charge to VSS.
 
 The start-up time runs from the EN edge until READY is high and the output, averaged over
 100 ns (eight clocks), stays within 2 % of 0.9 V (0.882 to 0.918 V). The band applies to
-the averaged output, because the instantaneous output leaves it on ripple troughs.
+the averaged output, because the instantaneous output leaves it on ripple troughs. The start-up time
+holds into a resistive load (900 ohm). A load that draws much of its current while VOUT
+is still near 0 V (a current sink rather than a resistor) can hold VOUT low past READY,
+and at fast after a fast supply ramp such a start takes longer than 2 us.
 
-EN must stay low until VIN is within 2.1 to 2.3 V. With EN already high during a fast
-supply ramp, the supply-good latch is set before VCTL is up and the start fails.
+Hold EN low until VIN has been within 2.1 to 2.3 V for at least 0.5 us. With EN high
+during a fast supply ramp, or raised sooner after one, the supply-good latch is set
+before VCTL is up and the start fails.
 
 ## Electrical characteristics
 
@@ -107,7 +111,8 @@ and the other blocks simulated from their SPICE netlists.
   their budgets, and it draws 16 to 17 uA at zero demand. On its own, with VOUT held near
   0 V by the load, it does not start within 0.5 us: 2.14 us at tt and no start into a
   1 mA sink at fast (`limiter_start`; note limiter-start-into-load). In the converter the
-  units' precharge lifts VOUT.
+  units' precharge lifts VOUT into a resistive load, but not always into a current sink
+  (at fast after a fast supply ramp).
 - At slow the logic's two-high stacks are kicked past the thin-oxide rating before
   READY: 1.52 V in a NOR2 cell in `regulate` and `loadstep`, 1.34 V in `startup`. With
   the former solver options the same benches gave 1.40 and 1.33 V; the tighter time step

@@ -49,7 +49,8 @@ CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
 BLOCK_BENCHES := bias_startup vctl_load limiter_tran shunt_tran comp_trim regulate
 STEP_TIMES := 1.802u 1.80513u 1.80825u 1.81138u 1.902u 1.90513u 1.90825u 1.91138u
 
-.PHONY: idle-check crossings slow-hot loadstep-sweep startup-scrambled loss-breakdown ripple-long
+.PHONY: idle-check crossings slow-hot loadstep-sweep startup-scrambled loss-breakdown ripple-long \
+	loadstep-slow-hot
 
 # each block's shortest bench, and the converter's regulate, at the crossings of the
 # specification's ranges that no locked corner names
@@ -86,6 +87,13 @@ slow-hot: setup all
 	mkdir -p doc/records
 	$(RECORD) --title "Output capability at slow transistors and 105 C" --output doc/records/slow_hot.md \
 	    $(LONG):regulate:slow_hot $(LONG):regulate:slow_hot:rload=677 $(LONG):regulate:slow:rload=677
+
+# the load step where the limiter's pass is weakest (ss, 2.1 V, 105 C)
+loadstep-slow-hot: setup all
+	mkdir -p doc/records
+	$(RECORD) --title "Load step at slow transistors and 105 C" --output doc/records/loadstep_slow_hot.md \
+	    --note "The CI bench loadstep at ss, 2.1 V, 105 C with the slow corner's passives (long/whetcap_long.toml, row undershoot_slow_hot)." \
+	    $(LONG):loadstep:slow_hot
 
 loadstep-sweep: setup all
 	mkdir -p doc/records

@@ -534,6 +534,13 @@ decks of the kit's devices.
        is a flip-flop's reset stack at disable (1.347 V, pending).
      - the stress rows
      - yes
+   * - R17
+     - A 0.1 to 1 mA step at ss, 2.1 V, 105 C undershot 68 mV: VTOP on its VSS
+       reservoir stood still, and the limiter read VOUT's fall as excess headroom.
+     - high
+     - The VOUT shift stands on a 75 ns low-pass of VOUT.
+     - ``undershoot_slow_hot`` (long configuration)
+     - no (``make loadstep-slow-hot``)
 
 Changes for the CI budget (findings 11 and 20, R15)
 ---------------------------------------------------

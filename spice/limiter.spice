@@ -57,8 +57,8 @@ XMND ND ND VSS VSS sg13_hv_nmos w=4u l=4u
 XMNS XS ND VSS VSS sg13_hv_nmos w=16u l=4u
 XMPS VS40 DV VIN VIN sg13_hv_pmos w=1u l=2u
 
-* sense string at 2 uA from VTOP to XS and shift at 0.5 uA from VOUTF to VS:
-* VLIM = (4 x 910 + 115 + 463)/2308 VREF = 1.83 VREF (1.10 V), short of the plan's
+* sense string at 2 uA from VTOP to XS and shift at 0.5 uA from VOUT to VS:
+* VLIM = (4 x 910 + 578)/2308 VREF = 1.83 VREF (1.10 V), short of the plan's
 * 23/12 VREF, with XUP 40 mV above XS for the sag detector and VS40 40 mV
 * above VS for the clamp
 * XR2 872 um sets VLIM 1.10 V, so that the release at the end of the start-up
@@ -68,24 +68,14 @@ XMPS VS40 DV VIN VIN sg13_hv_pmos w=1u l=2u
 * error stays valid from VTOP = VOUT = 0, where a string to ground alone
 * rested on ground beside VOUT and the loop saw no error
 * the string sits over a well tied to VTOP and the shift over one tied to
-* VOUTF, so their own capacitance makes XS and VS follow instead of lagging
+* VOUT, so their own capacitance makes XS and VS follow instead of lagging
 XR2 VTS XUP VTS rppd w=0.5u l=872u
 XRUP XUP XS VTS rppd w=0.5u l=38u
 XCFF VTS XS cap_cmim w=7u l=7u
-* the shift stands on VOUTF, VOUT through a 75 ns low-pass: the reservoir sits
-* on VSS, so VTOP stands still while a load step pulls VOUT down, and a shift
-* on VOUT itself reads that fall as VTOP - VOUT too high and throttles the pass
-* as the units begin to fire; a longer low-pass slows the start, since VTOP's
-* target then lags the rise of VOUT
-* 115 um (60 kohm) carries the shift's 0.5 uA, so it takes 30 mV of the shift
-XRF VOUTF VOUT VOUT rppd w=0.5u l=115u
-* 1.25 pF, 75 ns with XRF
-XCF VOUTF VSS cap_cmim w=29u l=29u
-* 463 um, 578 um less XRF's share, so VLIM stays 1.10 V
-XRS VS VOUTF VOUTF rppd w=0.5u l=463u
-XR40 VS40 VS VOUTF rppd w=0.5u l=154u
-XCFS VS VOUTF cap_cmim w=7u l=7u
-XCF40 VS40 VOUTF cap_cmim w=7u l=7u
+XRS VS VOUT VOUT rppd w=0.5u l=578u
+XR40 VS40 VS VOUT rppd w=0.5u l=154u
+XCFS VS VOUT cap_cmim w=7u l=7u
+XCF40 VS40 VOUT cap_cmim w=7u l=7u
 
 * error amplifier, mirrored output so that O reaches VIN and the pass can be
 * shut at the fast corner

@@ -538,9 +538,10 @@ decks of the kit's devices.
      - A 0.1 to 1 mA step at ss, 2.1 V, 105 C undershot 68 mV: VTOP on its VSS
        reservoir stood still, and the limiter read VOUT's fall as excess headroom.
      - high
-     - The VOUT shift stands on a 75 ns low-pass of VOUT.
+     - Not fixed: a low-pass under the limiter's VOUT shift held 48 mV but delayed the
+       start at 1 mA there past 2 us.
      - ``undershoot_slow_hot`` (long configuration)
-     - no (``make loadstep-slow-hot``)
+     - no (``make loadstep-slow-hot``; missed, pending)
 
 Changes for the CI budget (findings 11 and 20, R15)
 ---------------------------------------------------

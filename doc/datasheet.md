@@ -107,6 +107,10 @@ and the other blocks simulated from their SPICE netlists.
   reservoir on VSS that holds it there costs efficiency at fast (59.93 %, below 60 %)
   and leaves the output at zero load up to 0.991 V after READY.
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
+- A 0.1 to 1 mA load step at ss, 2.1 V and 105 C undershoots by 68.1 mV, against 60 mV
+  (`loadstep` at that corner, `make loadstep-slow-hot`, commit 6e333b7; 17 to 24 mV at
+  tt, slow and fast): the reservoir on VSS holds VTOP while VOUT falls, and the limiter
+  throttles its pass until VTOP has sagged (note loadstep-slow-hot).
 - The limiter's release peak (1.20 to 1.26 V) and its sag on a train of packets exceed
   their budgets, and it draws 16 to 17 uA at zero demand. On its own, with VOUT held near
   0 V by the load, it does not start within 0.5 us: 2.14 us at tt and no start into a

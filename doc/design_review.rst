@@ -535,13 +535,13 @@ decks of the kit's devices.
      - the stress rows
      - yes
    * - R17
-     - A 0.1 to 1 mA step at ss, 2.1 V, 105 C undershot 68 mV: VTOP on its VSS
-       reservoir stood still, and the limiter read VOUT's fall as excess headroom.
+     - A 0.1 to 1 mA step at ss, 2.1 V, 105 C undershoots 68 mV: the limiter
+       throttles as VOUT falls.
      - high
-     - Not fixed: a low-pass under the limiter's VOUT shift held 48 mV but delayed the
-       start at 1 mA there past 2 us.
-     - ``undershoot_slow_hot`` (long configuration)
-     - no (``make loadstep-slow-hot``; missed, pending)
+     - Not fixed; a low-pass on the VOUT shift held 48 mV but slowed the start past
+       2 us.
+     - ``undershoot_slow_hot``
+     - no, pending
 
 Changes for the CI budget (findings 11 and 20, R15)
 ---------------------------------------------------

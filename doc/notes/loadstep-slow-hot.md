@@ -51,7 +51,7 @@ below the minimum of the 0.5 us before the step.
 | VOUTF low-pass, 50 ns | 52.2 mV | 47.1 mV | |
 | 150 ns low-pass with a follower that pulls VOUTF up to VOUT | 23.6 mV | stopped unfinished | VLIM 37 mV higher at ss, 105 C |
 | the same, follower 4 um and 1 uA bias | 25.1 mV | stopped unfinished | VLIM 72 mV higher at ss, 105 C; in band 0.12 us later at ff, 2.3 V, -40 C |
-| the same with 300 ns | 19.7 mV | stopped unfinished | in band 0.19 us later at ff, 2.3 V, -40 C |
+| the same with 300 ns | 19.7 mV | stopped unfinished | VLIM 58 mV higher at ss, 105 C; in band 0.19 us later at ff, 2.3 V, -40 C |
 
 Each row is one run of the copied deck; none of these is in the circuit.
 

@@ -36,7 +36,7 @@ schematic". The corners are those of the specification (tt: 2.2 V, 27 C; slow: s
 stands in `signoff/pending` with its reason.
 
 <!-- results: written by scripts/readme_results.py from a signoff run; do not edit -->
-From the CI run of commit 690e3f0 (`.ci/run` on a clean clone, 2026-12-26), converter and zero-load configurations.
+From the CI run of commit 87fae5d (`.ci/run` on a clean clone, 2026-12-26), converter and zero-load configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -188,22 +188,19 @@ Every converter deck prints ngspice's `Total analysis time` (`rusage time`), whi
 elapsed seconds, and `.ci/run` lists it for each run. Every converter bench runs with
 Gear, KLU, a 0.2 ns step cap and chgtol 1e-15, which costs about 1.56 times the default
 charge tolerance in `regulate` at tt (note timestep-collapse-outside-ci). Figures from
-the CI run of commit 690e3f0 (`.ci/run` on a clean clone, 8 cores, one ngspice thread a
-run, comparator extracted, the logic's cells extracted from the kit's layout in the
-converter benches and its gate netlist in Icarus in `comp_cal`). That run shared the
-cores with three to five runs outside CI (14 to 16 runs on 8 cores), so its times are
-longer than on a quiet machine:
+the CI run of commit 87fae5d (`.ci/run` on a clean clone, 8 cores, one ngspice thread a
+run, nothing else on the machine, comparator extracted, the logic's cells extracted from
+the kit's layout in the converter benches and its gate netlist in Icarus in `comp_cal`):
 
 | bench | simulated | analysis seconds at tt / slow / fast | minutes a simulated us |
 |---|---|---|---|
-| `regulate` | 2.1 us | 3433 / 3746 / 3342 | 26.5 to 29.7 |
-| `loadstep` | 2.3 us | 3023 / 3179 / 2818 | 20.4 to 23.0 |
-| `startup` | 3.4 us | 4270 / 4181 / 4111 | 20.2 to 20.9 |
-| `startup_zero_load` | 4.1 us | 4228 / 4129 / 3966 | 16.1 to 17.2 |
-| `idle` | 2.6 us | 3260 at tt | 20.9 |
-| `comp_cal` | 0.76 us | 437 wall seconds a sample, mean of 36 | 9.6 |
+| `regulate` | 2.1 us | 2574 / 2693 / 2422 | 19.2 to 21.4 |
+| `loadstep` | 2.3 us | 2282 / 2285 / 2126 | 15.4 to 16.6 |
+| `startup` | 3.4 us | 3156 / 2999 / 3291 | 14.7 to 16.1 |
+| `startup_zero_load` | 4.1 us | 3266 / 3165 / 3074 | 12.5 to 13.3 |
+| `idle` | 2.6 us | 2545 at tt | 16.3 |
 
-The minutes are elapsed analysis minutes under that load, not CPU-minutes; ngspice's
+The minutes are elapsed analysis minutes with CI's own runs sharing the cores, not CPU-minutes; ngspice's
 rusage line gives no CPU time, and the CPU time of each run was not logged. In the CI run
 of commit 15b858a, on a machine without outside runs and with the former solver options,
 the same decks took 8.0 to 12.2 minutes a simulated microsecond.
@@ -211,9 +208,8 @@ the same decks took 8.0 to 12.2 minutes a simulated microsecond.
 `startup_zero_load` is in a configuration of its own (signoff/zero_load.toml), which CI
 starts beside the converter's, since no locked row names it and signoff had started its
 three runs last, 47 minutes into the converter's run (CI run of commit 15b858a). The
-comparator's configuration starts when the first of the two ends. The whole run took 122
-minutes (7305 s). CI's runs had about 11 of every 14 shares of the cores, so a quiet
-machine would take roughly 95 to 100 minutes; that estimate is not a measurement. It is
-against the plan's 60 and the 120 that a landing has, and `ci_time` in `signoff/pending`
-stays open. What was cut before, and what is left, is in doc/notes/ci-solver-and-step.md
+comparator's configuration starts when the first of the two ends. The whole run took 96
+minutes (5785 s), and the landing of commit f2d1028 (the same circuit) 6424 s. That is
+against the plan's 60 and within the 120 that a landing has, and `ci_time` in
+`signoff/pending` stays open. What was cut before, and what is left, is in doc/notes/ci-solver-and-step.md
 and doc/notes/ci-over-time.md.

@@ -199,6 +199,7 @@ the kit's layout in the converter benches and its gate netlist in Icarus in `com
 | `startup` | 3.4 us | 3156 / 2999 / 3291 | 14.7 to 16.1 |
 | `startup_zero_load` | 4.1 us | 3266 / 3165 / 3074 | 12.5 to 13.3 |
 | `idle` | 2.6 us | 2545 at tt | 16.3 |
+| `comp_cal` | 0.76 us | 326 wall seconds a sample, mean of 36, from its files' times | 7.1 |
 
 The minutes are elapsed analysis minutes with CI's own runs sharing the cores, not CPU-minutes; ngspice's
 rusage line gives no CPU time, and the CPU time of each run was not logged. In the CI run

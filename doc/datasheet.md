@@ -108,8 +108,8 @@ and the other blocks simulated from their SPICE netlists.
   and leaves the output at zero load up to 0.991 V after READY.
 - The comparator decides in 3.46 ns at slow, against 3 ns planned.
 - A 0.1 to 1 mA load step at ss, 2.1 V and 105 C undershoots by 68.1 mV, against 60 mV
-  (`loadstep` at that corner, `make loadstep-slow-hot`, commit 6e333b7; 17 to 24 mV at
-  tt, slow and fast): the reservoir on VSS holds VTOP while VOUT falls, and the limiter
+  (`loadstep` at that corner, `make loadstep-slow-hot`, commit 6e333b7, schematic with the
+  comparator extracted; 17 to 24 mV at tt, slow and fast in the CI run of commit 87fae5d): the reservoir on VSS holds VTOP while VOUT falls, and the limiter
   throttles its pass until VTOP has sagged (note loadstep-slow-hot).
 - The limiter's release peak (1.20 to 1.26 V) and its sag on a train of packets exceed
   their budgets, and it draws 16 to 17 uA at zero demand. On its own, with VOUT held near
